@@ -1,0 +1,52 @@
+Kalvar bias start-up from a supply ramp
+.include ../cells/kalvar.spice
+
+* device under test
+Xdut rf_in rf_out vcc vdd 0 pd adapt_en test_en tclk scan_out kalvar
+
+* supplies ramp from zero; the ramp time is set per case
+.param ramp=100n
+Vcc vcc 0 pwl(0 0 {ramp} {vcc})
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* pd low through the ramp, or released 100 ns after it
+.param release=0
+Vpd pd_drive 0 pwl(0 0 1p {release > 0 ? vdd : 0} {ramp + release} {release > 0 ? vdd : 0} {ramp + release + 50p} 0)
+Rpd pd_drive pd 200
+* adapt_en held low: with it high, ngspice stalls on the slow ramp near vdd = 0.83 V
+Vadapt adapt_drive 0 0
+Radapt adapt_drive adapt_en 200
+Vtest test_drive 0 0
+Rtest test_drive test_en 200
+Vclk clk_drive 0 0
+Rclk clk_drive tclk 200
+Cscan scan_out 0 10f
+
+* no RF: both ports terminated
+Rsrc rf_in 0 50
+Rload rf_out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+save i(vcc) i(vdd)
+
+* fast ramp, pd held low
+tran 0.1n 2100n 0 2n
+wrdata startup_fast.txt i(vcc) i(vdd)
+
+* fast ramp, pd released after it
+alterparam release=100n
+reset
+tran 0.1n 2200n 0 2n
+wrdata startup_release.txt i(vcc) i(vdd)
+
+* slow ramp, pd held low
+alterparam release=0
+alterparam ramp=1m
+reset
+tran 10n 1.002m 0 20n
+wrdata startup_slow.txt i(vcc) i(vdd)
+.endc
+.end

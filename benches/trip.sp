@@ -1,0 +1,48 @@
+Kalvar comparator trip and release against output power
+.include ../cells/kalvar.spice
+
+* device under test
+Xdut rf_in rf_out vcc vdd 0 pd adapt_en test_en tclk scan_out kalvar
+
+* supplies
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+
+* logic inputs through their drivers
+Vpd pd_drive 0 0
+Rpd pd_drive pd 200
+Vadapt adapt_drive 0 {vdd}
+Radapt adapt_drive adapt_en 200
+Vtest test_drive 0 0
+Rtest test_drive test_en 200
+Vclk clk_drive 0 0
+Rclk clk_drive tclk 200
+Cscan scan_out 0 10f
+
+* Output level in dB against the start level: flat 2 ns, up 5 dB at 0.2 dB/ns,
+* down 6 dB at 0.4 dB/ns. The start amplitude is set from the small-signal gain.
+.param start_peak=20m
+Venv envelope 0 pwl(0 0 2n 0 27n 5 42n -1)
+Bsrc src 0 v = start_peak * pow(10, v(envelope) / 20) * sin(2 * pi * 28e9 * time)
+Vac src src_ac dc 0 ac 1
+Rsrc src_ac rf_in 50
+Rload rf_out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* source peak for -2.5 dBm at rf_out from the small-signal gain
+ac lin 1 28e9 28e9
+let gain = abs(2 * v(rf_out))
+let start_level = 2 * sqrt(2 * 50 * 1e-3 * 10^(-0.25)) / gain
+alterparam start_peak = $&start_level
+reset
+echo "start_peak_v = $&start_level"
+
+* ramp
+save v(rf_out) v(xdut.cmp) v(envelope)
+tran 1p 42n 0 1p
+wrdata trip.txt v(rf_out) v(xdut.cmp) v(envelope)
+.endc
+.end

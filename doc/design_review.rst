@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who were given only the
+specification and the plan. They worked concrete cases through it by hand at the worst corner and
+reported the faults they could show. Every finding below was accepted and the plan was changed to
+fix it; no limit of the specification was eased. A second reading of the plan added cases R1 to R4.
+
+The last column names the bench or run that shows the fix. A run marked *not built* belongs to a
+part that does not exist yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - DR1
+     - A gain step of 1 to 2 dB, held for the 62% of each 10 ns envelope period that -1 dBm
+       tones spend above 0 dBm, adds its own IM3; envelope arithmetic on a compressing output
+       stage gives anything from +8 to -12 dB of improvement.
+     - high
+     - Mirror ratio near 1.2, for a step of 0.3 to 0.7 dB.
+     - ``sparam`` (gain in both states, ``gain_step_db``), ``twotone``; model sweep *not built*
+   * - DR2
+     - Extra VGA current adds diffusion capacitance at a high-Q input match, so the step also
+       turns the phase by 5 to 8 degrees per dB and caps the improvement near 2 to 3 dB.
+     - high
+     - A cap_cmim on the VGA base is switched out by the same edge, through an NMOS at 0 V.
+     - ``sparam`` (``phase_step_deg``), ``twotone``
+   * - DR3
+     - A resistor feed to the VGA base costing at most 1 dB gives a 1.1 to 2.7 ns time constant,
+       too slow for a 100 MHz envelope.
+     - high
+     - The VGA base is fed through the match_in coils from a bypassed mirror node; loop lag at
+       most 0.6 ns typical and 0.8 ns slow.
+     - ``twotone`` (``loop_lag_ns``)
+   * - DR4
+     - A T of series C, shunt L and series C carries no DC, so neither collector had a supply and
+       every base needed a resistor across a matched node (2.5 to 3.7 dB at the PA input).
+     - high
+     - Every network carries DC through its coils (match_in C-L-L, match_mid collector coil plus
+       C-L-L, match_out L-L-C).
+     - ``sparam``; ``benches/blocks/rf_chain_ac.sp`` prints each network's loss
+   * - DR5
+     - With the feed coil at the PA collector the collector sees at least 50 ohm and P1dB falls
+       to 3.6 to 3.9 dBm at slow_cold, under the 5 dBm row.
+     - high
+     - L-L-C output T to 26 to 30 ohm at the collector; cascode bases at vcc.
+     - ``p1db`` (adaptation on and off); Re Z at the PA collector in the block bench
+   * - DR6
+     - Recomputed matching losses of 5 to 9 dB bring the worst-corner cascade to 5.6 to 9.5 dB
+       against the 9 dB row.
+     - high
+     - Coil feeds as in DR4; stage gains restated (16.7 dB typical, 12 dB worst).
+     - ``sparam`` at every corner
+   * - DR7
+     - Cascode bases must sit at 1.29 V or more at slow_cold, above vdd, and a pull-down there
+       draws about 5 mA per stage in power-down at fast_hot.
+     - high
+     - Cascode bases tied to vcc through ballast and bypass with no switch; only bottom bases,
+       mirror nodes and followers are pulled low; reference diodes at 0.5 mA per emitter or less.
+     - ``benches/blocks/domain.sp`` operating-point listing; ``power`` (``ipd_ua``)
+   * - DR8
+     - A PTAT ladder current moves the trip by -1.5 dB at -20 C and +1.5 dB at 85 C, and test
+       mode cannot see it because its taps share the ladder.
+     - high
+     - Ladder current a weighted sum of Vbe/R and delta-Vbe/R on rppd, so the tap falls about
+       0.1 mV/K with the detector.
+     - ``trip`` at every corner
+   * - DR9
+     - The kit draws one mismatch per npn13G2 instance whatever its size, so a single
+       sense/replica pair and a small comparator pair spend up to 2.5 dB of the trip budget.
+     - high
+     - Coupling k of at least 0.4, four or more separate instances per follower, a 4:32
+       delta-Vbe core, comparator input devices of at least 25 um2.
+     - ``trip`` with 16 mismatch samples (row ``trip_mismatch``)
+   * - DR10
+     - Symmetric hysteresis put both thresholds on test taps, so sampled results hung on
+       sub-millivolt residuals and release below trip could never fail.
+     - medium
+     - All hysteresis below the trip tap, both thresholds midway between taps, a pass needing at
+       least 2 taps between trip and release, bias_hi judged after two equal samples.
+     - ``trip`` (``hysteresis_db``); ``testmode`` and ``seqsim`` *not built*
+   * - DR11
+     - A free-running 50 MHz tclk clocks about 27 sequencer flops in power-down, 33 to 44 uA
+       against the 20 uA row.
+     - medium
+     - tclk is gated at the macro edge by a kit clock-gate cell enabled by test_en and not pd.
+     - ``power`` (``ipd_pd_clock_ua``, ``ipd_pd_clock_test_ua``)
+   * - DR12
+     - A sweep whose length depended on the result delivered the word between tclk 28 and 56,
+       a stuck-high comparator never finished, and one that never tripped read as a trip.
+     - medium
+     - Fixed-length sweep, found flags, a start bit, the word at a fixed count.
+     - ``seqsim`` *not built*
+   * - DR13
+     - From a 1 us ramp the bias has headroom only in the last 50 to 65 ns, and a start-up fired
+       by the pd edge never fires with pd held low through the ramp.
+     - medium
+     - 100 ns ramp in the bench; the start-up senses the core current.
+     - ``startup`` (pd held low, and pd released after the ramp)
+   * - DR14
+     - A 28 GHz transient costs 2 to 3.5 ms of CPU a simulated picosecond, so the first run
+       lengths needed 204 to 304 CPU minutes.
+     - medium
+     - Every RF run starts from the settled operating point; short ramps; CPU table restated.
+     - CPU times in the README
+   * - DR15
+     - 28 GHz bypass capacitors of 2.8 pF charged at 0.15 mA take 26 ns and push the wake to
+       about 56 ns.
+     - low
+     - Mirror nodes at most 4 pF charged by at least 0.4 mA; cascode bases stay at vcc.
+     - ``wake``
+   * - R1
+     - With 0.5 dB of hysteresis and 0.5 dB tap steps, a good die with 0.4 dB of hysteresis and
+       a small offset shows trip and release one tap apart and fails the pass bit.
+     - medium
+     - Hysteresis raised to 1.0 dB, so it exceeds one tap step under mismatch while release
+       (-1.0 dBm) still falls midway between taps; the sequencer is to be judged with
+       comparator offsets of a fraction of a tap.
+     - ``trip`` (``hysteresis_db``); ``testmode`` cases *not built*
+   * - R2
+     - The gain row asks for the extracted core, but every bench simulates the schematic, so
+       parasitics of the drawn VGA could cost the margin unseen.
+     - high
+     - ``sparam`` will instantiate the extracted vga, det and comp netlists once they are drawn,
+       and fail without them.
+     - *not built* (listed as ``gain_extracted``)
+   * - R3
+     - Taking the final gain from the end of an 80 ns wake run hides a slow bias tail and lets a
+       late wake pass.
+     - medium
+     - ``wake`` takes the final gain from an AC run at the settled operating point with pd low.
+     - ``wake`` (``gain_final_db``, ``gain_end_db``)
+   * - R4
+     - A 100 ns supply ramp can start a bias core through displacement current alone, hiding a
+       dead start-up; a 1 ms ramp would not.
+     - medium
+     - ``startup`` adds a 1 ms ramp with pd held low from the zero-current state and reports the
+       worse settling time, each from the end of its ramp.
+     - ``startup`` (``settle_slow_ramp_ns``)

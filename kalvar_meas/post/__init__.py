@@ -1,0 +1,1 @@
+"""Post scripts of the Kalvar benches, one a bench."""

@@ -1,0 +1,52 @@
+# Design failures
+
+Each entry is a failure met while building Kalvar, with its cause and the fix that went in. Figures
+are from the typical corner on the schematic unless a corner is named.
+
+## RF chain
+
+**Interstage loaded the VGA too lightly.** The first match_mid presented about 1.8 kohm to the VGA
+collector, so the VGA compressed before the output stage (output P1dB -5.6 dBm, top Vce down to
+0.09 V). match_mid was redesigned for low loss into the output stage's base of about 2 ohm, so the
+VGA works as a transconductor. The cascade gain rose to about 34 dB and match_mid now loses 3.2 dB.
+
+**Output T cannot reach 26 to 30 ohm in parallel form.** From a 50 ohm load, the L-L-C T (series
+coil, shunt coil to vcc, series capacitor) only raises the parallel load resistance; 26 to 30 ohm of
+real part comes with about +j25 ohm, which is 50 to 57 ohm in parallel form. The reviewed topology
+was kept, because it still gives about 7 dBm of output P1dB with adaptation on (limit 5 dBm).
+
+**Mirror ratio of 10 at equal current density.** It would need a reference of under one emitter
+or a VGA of 80 emitters. A shared emitter resistor under the reference diode sets the ratio at
+unequal density, which holds over temperature only with a PTAT reference current.
+
+**Gain step too small.** A reference diode of 5 plus 1 switched emitters gave a current ratio of
+only 1.10, because of the switch drop and the VGA's emitter resistance. The diode is now 3 plus 1,
+with the switch width tuned, for a ratio of 1.107 and a 0.62 dB step.
+
+**Trim capacitor too large.** A 60 fF input trim capacitor gave a 3.8 dB, 17 degree step, because
+the VGA input capacitance moves only about 1.8 fF between the bias states. It is now 2.1 fF.
+
+## Bias
+
+**Cascode bias in triode.** The cascode gate of the reference mirror sat at 0.09 V with the first
+bias device size, so the cascode ran in triode. The bias device was resized.
+
+**Slow wake with overshoot.** The cascode gate floated high in power-down and held the cascode off
+at release (10 ns wake, 3x overshoot). The gate is now grounded in power-down, its bias supply is
+switched off, the cascode is shorter and the core runs at 300 uA, for a 5.2 to 5.7 ns wake.
+
+**Ladder gate above vdd at release.** The ladder mirror gate rose to 1.48 V when its power-down
+pull-up let go, which broke the supply-domain rule. The pull-up was removed and a small start-up
+kick added.
+
+## Whole circuit
+
+**Detector forced through too much resistance.** The sparam bench first held v_det above the
+trip tap through 2 kohm, and the comparator never tripped. The sense follower's 50 uA discharge
+sink dropped 100 mV across the resistor, which put v_det 50 mV below the tap. The bench now holds
+v_det through 100 ohm, as stiff as the test multiplexer path with the sink gated off.
+
+**Start-up run stalled on a 1 ms supply ramp.** ngspice stopped 0.7 ms into the ramp with a time
+step too small in the VGA's bottom HBT, the same with trapezoidal and Gear integration. The stall
+depended on the largest time step: with 50 ns it failed, with 20 ns it ran through. The deck now
+uses Gear integration, reltol 1e-4 and a 20 ns largest step on the slow ramp.
