@@ -3,13 +3,13 @@
 + lseries=30p lshunt=232p cs=2.61p
 
 * Step from the collector to the feed node
-xl_series pa_col mid coil l={lseries}
+xl_series pa_col mid coil l={lseries}   ; 5 ohm, with xl_shunt sets 30 ohm at the collector
 
 * Feed the collector from vcc
-xl_shunt mid vcc coil l={lshunt}
+xl_shunt mid vcc coil l={lshunt}   ; 41 ohm at 28 GHz, carries the stack current
 
 * Block DC at the output
-xc_block mid rf_out cap_cmim w={(sqrt(0.0256+6*cs*1e15)-0.16)/3*1e-6} l={(sqrt(0.0256+6*cs*1e15)-0.16)/3*1e-6}
+xc_block mid rf_out cap_cmim w={(sqrt(0.0256+6*cs*1e15)-0.16)/3*1e-6} l={(sqrt(0.0256+6*cs*1e15)-0.16)/3*1e-6}   ; 2 ohm at 28 GHz
 
 * Add estimated wire loads
 xw_mid mid vss cparasitic c=10f

@@ -3,30 +3,38 @@
 + rdeg=67
 
 * Stack the cascode, three ten-emitter devices a side
-xq_bot1 mid pa_base vss vss npn13G2 Nx=10
-xq_bot2 mid pa_base vss vss npn13G2 Nx=10
-xq_bot3 mid pa_base vss vss npn13G2 Nx=10
-xq_top1 pa_col top mid vss npn13G2 Nx=10
-xq_top2 pa_col top mid vss npn13G2 Nx=10
-xq_top3 pa_col top mid vss npn13G2 Nx=10
+xq_bot1 mid base1 vss vss npn13G2 Nx=10   ; 16 mA over 30 emitters, 1.2 mA peak each at P1dB
+xq_bot2 mid base2 vss vss npn13G2 Nx=10   ; matches xq_bot1
+xq_bot3 mid base3 vss vss npn13G2 Nx=10   ; matches xq_bot1
+xq_top1 pa_col top mid vss npn13G2 Nx=10   ; same density as the bottom row
+xq_top2 pa_col top mid vss npn13G2 Nx=10   ; matches xq_top1
+xq_top3 pa_col top mid vss npn13G2 Nx=10   ; matches xq_top1
+
+* Damp each bottom base
+* With the inductive drive of match_mid the stack shows negative output resistance near
+* 19 GHz at ff and -20 C below 2.5 ohm a base. At 30 ohm the stage alone is unconditionally
+* stable at every corner, whatever drives it, for about 1 dB of gain.
+xr_base1 pa_base base1 vss rsil w=4u l=15.9u   ; 30 ohm, wide for the drive current
+xr_base2 pa_base base2 vss rsil w=4u l=15.9u   ; matches xr_base1
+xr_base3 pa_base base3 vss rsil w=4u l=15.9u   ; matches xr_base1
 
 * Tie the top base to vcc through ballast and bypass
-xr_top vcc top vss rsil w=2u l=14u
-xc_top top vss cap_cmim w=45u l=45u
+xr_top vcc top vss rsil w=2u l=14u   ; 53 ohm, a few mV of drop
+xc_top top vss cap_cmim w=45u l=45u   ; 3 pF, 2 ohm at 28 GHz
 
 * Take the reference current from the bias block
-xr_feed iref_pa pa_bias vss rsil w=2u l=4u
+xr_feed iref_pa pa_bias vss rsil w=2u l=4u   ; 18 ohm, small drop
 
 * Build the reference diode from two emitters
-xd1 pa_bias pa_bias eref vss npn13G2 Nx=1
-xd2 pa_bias pa_bias eref vss npn13G2 Nx=1
+xd1 pa_bias pa_bias eref vss npn13G2 Nx=1   ; 0.25 mA an emitter
+xd2 pa_bias pa_bias eref vss npn13G2 Nx=1   ; matches xd1
 
 * Set the mirror ratio with a shared emitter resistor
-xr_deg eref vss vss rsil w=4u l={(rdeg-2.25)*4/7*1e-6}
+xr_deg eref vss vss rsil w=4u l={(rdeg-2.25)*4/7*1e-6}   ; 16 mA in the stack from 0.5 mA
 
 * Bypass the mirror node and clamp it in power-down
-xc_bias pa_bias vss cap_cmim w=40u l=40u
-xm_pd pa_bias pd_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_bias pa_bias vss cap_cmim w=40u l=40u   ; 2.4 pF, charges in about 10 ns
+xm_pd pa_bias pd_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; clamps 2.4 pF fast
 
 * Add estimated wire loads
 xw_base pa_base vss cparasitic c=15f
