@@ -23,6 +23,13 @@ unequal density, which holds over temperature only with a PTAT reference current
 only 1.10, because of the switch drop and the VGA's emitter resistance. The diode is now 3 plus 1,
 with the switch width tuned, for a ratio of 1.107 and a 0.62 dB step.
 
+**Output stage unstable at the fast, cold corner.** At ff and -20 C the whole-circuit sparam bench
+gave k_min -4.4 and B1_min -0.17 at 18.8 GHz, with |S22| of 1.05. The inductive drive of match_mid
+at the bottom bases made the output cascode show a negative output resistance near 19 GHz. A lossy
+bypass at the cascode base and emitter degeneration did not cure it. A 30 ohm rsil resistor in
+series with each bottom base makes the stage alone unconditionally stable at every corner (k_min
+28.7 for the whole macro at fast -20 C) for about 1 dB of gain.
+
 **Trim capacitor too large.** A 60 fF input trim capacitor gave a 3.8 dB, 17 degree step, because
 the VGA input capacitance moves only about 1.8 fF between the bias states. It is now 2.1 fF.
 
