@@ -5,7 +5,7 @@ BENCHES  := sparam p1db twotone wake trip power burst startup
 BLOCKS   := $(wildcard benches/blocks/*.sp)
 PYTHON   ?= python3
 
-.PHONY: all tt test check blocks pending clean
+.PHONY: all tt test check blocks plots pending clean
 
 all: tt
 
@@ -13,7 +13,7 @@ all: tt
 tt:
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench (tt)"; \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@echo "== results"
 	@cat build/signoff/kalvar.sim.*/spec/table.md 2>/dev/null | grep -v '^| Row\|^|---' || true
@@ -42,6 +42,10 @@ blocks:
 	    (cd build/blocks/$$name && ngspice -b $(CURDIR)/$$deck > run.log 2>&1) || { echo "$$name failed"; exit 1; }; \
 	    grep -E '^[a-z_0-9]+ *= *[-+0-9.e]+' build/blocks/$$name/run.log || true; \
 	done
+
+# datasheet plots from the tt runs, committed under doc/plots
+plots:
+	$(PYTHON) -m kalvar_meas.plots build/signoff doc/plots
 
 pending:
 	@cat signoff/pending
