@@ -7,25 +7,45 @@ vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-set wr_singlescale
-let f0 = 28e9
-
-* run both bias states over the stability band
-foreach state 1.2 0
-  alter vbias_lo dc = $state
+* run both bias states over the stability band, default first as loaded
+foreach pass 1 2
+  set state = default
+  if $pass = 2
+    set state = max
+    alter vbias_lo dc = 0
+  end
   sp lin 1100 0.1e9 110e9
   let dd = s_1_1*s_2_2 - s_1_2*s_2_1
   let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(dd)^2)/(2*mag(s_1_2*s_2_1))
   let b1 = 1 + mag(s_1_1)^2 - mag(s_2_2)^2 - mag(dd)^2
   let kmin = vecmin(k)
   let b1min = vecmin(b1)
+
+  * read the 28 GHz point
   let n0 = 279
   let g = db(s_2_1[n0])
   let ph = cph(s_2_1[n0])*180/pi
   let r11 = db(s_1_1[n0])
   let r22 = db(s_2_2[n0])
-  let fchk = frequency[n0]
-  echo "f $&fchk bias_lo $state s21_db $&g phase_deg $&ph s11_db $&r11 s22_db $&r22 k_min $&kmin b1_min $&b1min"
+  echo "s21_db_$state = $&g"
+  echo "phase_deg_$state = $&ph"
+  echo "s11_db_$state = $&r11"
+  echo "s22_db_$state = $&r22"
+  echo "k_min_$state = $&kmin"
+  echo "b1_min_$state = $&b1min"
+
+  * compare with the default state
+  if $pass = 2
+    let gain_step_db = g - $g_default
+    let phase_step_deg = abs(ph - $ph_default)
+    echo "gain_step_db = $&gain_step_db"
+    echo "phase_step_deg = $&phase_step_deg"
+  else
+    set g_default = $&g
+    set ph_default = $&ph
+  end
+
+  * split the losses between the networks
   ac lin 1 28e9 28e9
   let pin_in = 0.5*real(v(rf_in)*conj(-i(vport1)))
   let pout_in = 0.5*real(v(vga_base)*conj(i(vprobe_in)))
@@ -40,9 +60,12 @@ foreach state 1.2 0
   let rez = real(zcol)
   let imz = imag(zcol)
   let rpar = 1/real(1/zcol)
-  let vin = mag(v(rf_in))
-  echo "  bias_lo $state losses dB: match_in $&loss_in match_mid $&loss_mid match_out $&loss_out (|v(rf_in)| $&vin)"
-  echo "  bias_lo $state Z into match_out at pa_col: re $&rez im $&imz ohm, parallel R $&rpar ohm"
+  echo "loss_match_in_db_$state = $&loss_in"
+  echo "loss_match_mid_db_$state = $&loss_mid"
+  echo "loss_match_out_db_$state = $&loss_out"
+  echo "z_pa_col_re_ohm_$state = $&rez"
+  echo "z_pa_col_im_ohm_$state = $&imz"
+  echo "z_pa_col_parallel_r_ohm_$state = $&rpar"
 end
 .endc
 .end
