@@ -33,6 +33,18 @@ series with each bottom base makes the stage alone unconditionally stable at eve
 **Trim capacitor too large.** A 60 fF input trim capacitor gave a 3.8 dB, 17 degree step, because
 the VGA input capacitance moves only about 1.8 fF between the bias states. It is now 2.1 fF.
 
+**Switched mirror too slow for the envelope.** On the whole-circuit two-tone run the VGA took
+about 0.85 ns from the bias_hi edge to 90% of its current step. The mirror node saw about 206 ohm
+(reference diodes on a shared 131 ohm emitter resistor) against 1 pF of bypass and the input match.
+The mirror now sets its ratio by emitter count alone (one reference emitter for eleven in the
+stage), the bypass is 0.2 pF with the input match retuned, and the ratio step diverts about 32 uA
+through a second diode and an rppd resistor. The VGA block bench gives 222 ps from the bias_lo edge
+at tt and 254 ps at slow_cold. The input match now loses about 4.6 dB more, so the gain is 27 dB.
+
+**VGA current follows the envelope.** Self-biasing moves the VGA's DC current by about 8% with
+the 100 MHz envelope, which blurred the step in a single run. The block bench subtracts a run with
+the bias frozen and the same tones.
+
 ## Bias
 
 **Cascode bias in triode.** The cascode gate of the reference mirror sat at 0.09 V with the first
