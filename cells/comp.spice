@@ -5,50 +5,77 @@
 Xmenn pd_loc pdb_int vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xmenp pd_loc pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Mirror iref_cmp to the tail
-Xmbias iref_cmp iref_cmp vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; 50 uA near 0.55 V
-Xmtailn tail_p iref_cmp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 25 uA
-Xmtailp tail_p tail_p vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-Xmtail tail tail_p vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u  ; 100 uA, wide for slow_cold headroom
+* Mirror iref_cmp
+Xmbias iref_cmp iref_cmp vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; 50 uA
+Xmtailn tail_p iref_cmp vss vss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u  ; 100 uA
+Xmtailp tail_p tail_p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+Xmtail tail tail_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u  ; 200 uA, low Vsd for slow_cold
+
+* Bias the cascode gates
+Xmcasp vcas tail_p vdd vdd sg13_lv_pmos w=5u l=1u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u  ; 25 uA
+Xmcasn vcas vcas vss vss sg13_lv_nmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; long, sets the fold nodes near 0.3 V
 
 * Compare v_det with the selected tap
-Xmin_ref left ref tail tail sg13_lv_pmos w=52u l=0.5u ng=8 as=17.68p ad=17.68p ps=109.4u pd=109.4u  ; 26 um2 for offset
-Xmin_det right v_det tail tail sg13_lv_pmos w=52u l=0.5u ng=8 as=17.68p ad=17.68p ps=109.4u pd=109.4u  ; 26 um2 for offset
-Xmloadl left left vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; low Vgs keeps the pair saturated
-Xmloadr right right vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmin_ref fold_ref ref tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=34p ad=34p ps=206.8u pd=206.8u  ; 25 um2 for offset, short for gm/I
+Xmin_det fold_det v_det tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=34p ad=34p ps=206.8u pd=206.8u  ; 25 um2 for offset, short for gm/I
 
-* Fold both sides onto the output
-Xmcopyl up_p left vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; current gain 2
-Xmcopyr out right vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-Xmupd up_p up_p vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-Xmup out up_p vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+* Fold the pair up into resistor loads
+Xmsinkl fold_ref iref_cmp vss vss sg13_lv_nmos w=40u l=1u ng=10 as=13.6p ad=13.6p ps=86.8u pd=86.8u  ; 250 uA, above the whole tail
+Xmsinkr fold_det iref_cmp vss vss sg13_lv_nmos w=40u l=1u ng=10 as=13.6p ad=13.6p ps=86.8u pd=86.8u  ; 250 uA, above the whole tail
+Xmcasl load_ref vcas fold_ref vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+Xmcasr load_det vcas fold_det vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+Xrl vdd load_ref vss rppd w=1u l=7.7u  ; 2 k, gain near 3
+Xrr vdd load_det vss rppd w=1u l=7.7u
 
-* Turn the output current into a voltage
-Xmhead tia_vdd pd_loc vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xmtian tia out vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmtiap tia out tia_vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xrtia tia out vss rppd w=0.5u l=23.3u  ; 12 k, holds out near threshold so the edge starts early
+* Amplify again
+Xmpa a2 load_ref s2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmpb b2 load_det s2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmptail s2 iref_cmp vss vss sg13_lv_nmos w=24u l=1u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u  ; 150 uA
+Xrpa vdd a2 vss rppd w=1u l=7.7u  ; 2 k
+Xrpb vdd b2 vss rppd w=1u l=7.7u
 
-* Buffer to logic levels
-Xmi2n buf tia vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmi2p buf tia vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmi3n cmpb buf vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmi3p cmpb buf vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Convert to one side
+Xmsa o2 b2 s3 vss sg13_lv_nmos w=8.3u l=0.13u ng=2 as=2.822p ad=2.822p ps=17.96u pd=17.96u  ; wider than Xmsb, see below
+Xmsb d2 a2 s3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+Xmstail s3 iref_cmp vss vss sg13_lv_nmos w=24u l=1u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u  ; 150 uA
+Xmsd d2 d2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+Xmsm o2 d2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
-* Drive cmp, held low when disabled
-Xmon1 cmp cmpb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Hold o2 at the inverter threshold
+Xmtn t1 o2 tia_vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmtp t1 o2 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; strong, holds o2 level with d2 for low offset
+Xmfoot tia_vss pdb_int vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; wide, little drop
+Xrt t1 o2 vss rppd w=0.5u l=19u  ; 5 k
+
+* Square up the decision
+* Xmi1n is weak so that cmpb trips above the rest level of t1, which keeps cmp low
+* while vdd is too low to run the gain stages. Xmsa is widened to cancel the offset.
+Xmi1n cmpb t1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmi1p cmpb t1 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Drive cmp, low when disabled or unbiased
+Xmon1 cmp cmpb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xmon2 cmp pd_loc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmop1 cmp_mid pd_loc vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xmop2 cmp cmpb cmp_mid vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmon3 cmp unbiased vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmop1 cmp_top unbiased vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xmop2 cmp_mid pd_loc cmp_top vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xmop3 cmp cmpb cmp_mid vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Flag a missing bias current
+Xmokn unbiased iref_cmp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 12 uA once biased
+Xmokp unbiased vss vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 1 uA, loses to Xmokn
+Xcok unbiased vss cap_cmim w=11.5u l=11.5u  ; 0.2 pF, releases cmp some 10 ns after the bias settles
 
 * Switch the threshold from v_trip to v_rel once tripped
-Xmstrip v_trip cmpb ref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; taps sit low, NMOS passes them
-Xmsrel v_rel cmp ref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmstrip v_trip cmpb ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; taps sit low, NMOS passes them
+Xmsrel v_rel cmp ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xcref ref vss cap_cmim w=26u l=26u  ; 1 pF, absorbs the input pair's gate charge
 
-* Disable the bias and the transimpedance stage
+* Disable the bias, park both mirror nodes high
 Xmoff_bias iref_cmp pd_loc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmoff_tail tail_p pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmoff_up up_p pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmoff_tia tia pd_loc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmoff_d2 d2 pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmoff_o2 o2 pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmoff_ok unbiased pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comp
