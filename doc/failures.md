@@ -45,6 +45,34 @@ at tt and 254 ps at slow_cold. The input match now loses about 4.6 dB more, so t
 the 100 MHz envelope, which blurred the step in a single run. The block bench subtracts a run with
 the bias frozen and the same tones.
 
+## Envelope loop
+
+**Comparator four times too slow.** The first comparator (PMOS pair into diode loads, a current
+mirror and a transimpedance inverter) took about 1.2 ns from the envelope crossing to the cmp edge,
+against about 0.3 ns in the loop budget. Its output node rested at a rail and needed about 0.4 V of
+swing from a small current. It was replaced by a folded PMOS front end into 2 kohm rppd loads, two
+NMOS gain stages and a held inverter, at 1.27 mW. The two-tone block bench now gives 0.71 to 0.73 ns,
+so the loop is still slower than its budget.
+
+**Reference kicked by the input pair.** Gate charge through the tap switch raised the comparator's
+reference about 6 mV during each crossing, which alone cost about 0.14 ns. A 1 pF capacitor on the
+reference and wider tap switches fixed it.
+
+**cmp high at power-up.** With vdd still near 0.8 V the first comparator sat with cmp high, so the
+VGA was set to maximum bias during the supply ramp. A bias flag now holds cmp low until the
+comparator's reference current has settled.
+
+**Power-down leak through the comparator.** Pulling the single-ended node low in power-down opened
+a path from vdd through the second stage, 321 uA. That node is now parked high and the held
+inverter has a footer switch.
+
+**Detector sinks short of the replica.** The follower sinks ran at 0.16 V of Vds against 0.33 V at
+their diode, which left a 1.4 mV sense-to-replica offset. Longer sinks and a replica ratio of 1.435
+cut it to -0.68 mV.
+
+**NMOS comparator input impossible.** The follower bases must stay below vdd, which keeps v_det
+near 0.1 to 0.2 V, so the comparator input pair is PMOS.
+
 ## Bias
 
 **Cascode bias in triode.** The cascode gate of the reference mirror sat at 0.09 V with the first
