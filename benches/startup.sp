@@ -13,8 +13,7 @@ Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 .param release=0
 Vpd pd_drive 0 pwl(0 0 1p {release > 0 ? vdd : 0} {ramp + release} {release > 0 ? vdd : 0} {ramp + release + 50p} 0)
 Rpd pd_drive pd 200
-* adapt_en held low: with it high, ngspice stalls on the slow ramp near vdd = 0.83 V
-Vadapt adapt_drive 0 0
+Vadapt adapt_drive 0 pwl(0 0 {ramp} {vdd})
 Radapt adapt_drive adapt_en 200
 Vtest test_drive 0 0
 Rtest test_drive test_en 200

@@ -93,7 +93,10 @@ trip tap through 2 kohm, and the comparator never tripped. The sense follower's 
 sink dropped 100 mV across the resistor, which put v_det 50 mV below the tap. The bench now holds
 v_det through 100 ohm, as stiff as the test multiplexer path with the sink gated off.
 
-**Start-up run stalled on a 1 ms supply ramp.** ngspice stopped 0.7 ms into the ramp with a time
-step too small in the VGA's bottom HBT, the same with trapezoidal and Gear integration. The stall
-depended on the largest time step: with 50 ns it failed, with 20 ns it ran through. The deck now
-uses Gear integration, reltol 1e-4 and a 20 ns largest step on the slow ramp.
+**Start-up run stalled on a 1 ms supply ramp.** ngspice stopped 0.7 ms into the ramp (vdd 0.83 V)
+with a time step too small in the VGA's bottom HBT, with trapezoidal and Gear integration alike
+and at the same supply level for a 0.95 ms ramp. The first comparator sat with cmp high on the low
+supply and released there, so the VGA's switched reference emitter reconnected while the VGA was
+saturated. With the comparator's bias flag holding cmp low until it is biased, the ramp runs
+through with adapt_en rising with vdd. The deck keeps Gear integration, reltol 1e-4 and a 20 ns
+largest step on the slow ramp.
