@@ -111,11 +111,22 @@ def test_short_run_fails(run_folder):
 
 
 def test_loop_lag_of_a_delayed_step():
-    time = np.arange(0, 15e-9, 0.25e-12)
+    time = np.arange(0, 16.5e-9, 0.25e-12)
     carrier = 28.05e9
     envelope = 0.5636 * np.abs(np.cos(np.pi * 1e8 * time))
     output = envelope * np.sin(2 * np.pi * carrier * time)
     crossing = 10e-9 - np.arccos(0.316228 / 0.5636) / (np.pi * 1e8)
     lag = 0.5e-9
-    current = 4e-3 + 0.8e-3 * ((time > crossing + lag) & (time < 10e-9 + (10e-9 - crossing) + lag))
-    assert twotone.loop_lag(time, output, current) == pytest.approx(0.5, abs=0.06)
+    self_bias = 4e-3 * (1 - 0.08 * envelope / 0.5636)
+    step = 0.4e-3 * ((time > crossing + lag) & (time < 10e-9 + (10e-9 - crossing) + lag))
+    found = twotone.loop_lag(time, output, self_bias + step, time, self_bias)
+    assert found == pytest.approx(0.5, abs=0.06)
+
+
+def test_loop_lag_without_a_step_fails():
+    time = np.arange(0, 16.5e-9, 0.25e-12)
+    envelope = 0.5636 * np.abs(np.cos(np.pi * 1e8 * time))
+    output = envelope * np.sin(2 * np.pi * 28.05e9 * time)
+    current = 4e-3 * (1 - 0.08 * envelope / 0.5636)
+    with pytest.raises(MeasurementError, match="does not step"):
+        twotone.loop_lag(time, output, current, time, current)

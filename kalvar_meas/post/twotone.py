@@ -37,22 +37,33 @@ def bias_errors(time, bias_hi, adaptive):
     return []
 
 
-def loop_lag(time, output, current):
-    """Envelope crossing of the trip level to 90% of the VGA current step, in the window."""
-    centres, envelope = cycle_amplitude(time, output, LOW_TONE + SPACING / 2, *WINDOW)
-    # the dc part of each carrier period, not its carrier amplitude
-    period = 1 / (LOW_TONE + SPACING / 2)
-    grid = np.arange(WINDOW[0], WINDOW[1] - period, period)
-    mean_current = np.array([np.mean(np.interp(np.linspace(t, t + period, 64, endpoint=False), time, current))
-                             for t in grid])
-    grid = grid + period / 2
+def period_means(time, values, start, stop, frequency):
+    """Mean of a waveform over each carrier period from start to stop, at the period centres."""
+    period = 1 / frequency
+    starts = np.arange(start, stop - period, period)
+    means = np.array([np.mean(np.interp(np.linspace(t, t + period, 64, endpoint=False), time, values))
+                      for t in starts])
+    return starts + period / 2, means
+
+
+def loop_lag(time, output, current, frozen_time, frozen_current):
+    """Envelope crossing of the trip level to 90% of the VGA current step, in the window.
+
+    The VGA's DC current also follows the envelope through self-biasing, so the
+    frozen run's current, taken with the same tones, is subtracted to leave the step.
+    """
+    carrier = LOW_TONE + SPACING / 2
+    centres, envelope = cycle_amplitude(time, output, carrier, *WINDOW)
+    grid, adaptive = period_means(time, current, *WINDOW, carrier)
+    _, frozen = period_means(frozen_time, frozen_current, *WINDOW, carrier)
+    step = adaptive - frozen
     rising = crossings(centres, envelope, float(peak_from_dbm(TRIP_DBM)), "rise")
     if rising.size != 1:
         raise MeasurementError(f"the output envelope crossed {TRIP_DBM} dBm upward {rising.size} times in the window")
-    low, high = np.percentile(mean_current, 5), np.percentile(mean_current, 95)
-    if high - low < 0.02 * abs(low):
+    low, high = np.percentile(step, 5), np.percentile(step, 95)
+    if high - low < 0.02 * abs(np.mean(frozen)):
         raise MeasurementError("the VGA current does not step in the window")
-    after = crossings(grid, mean_current, low + 0.9 * (high - low), "rise")
+    after = crossings(grid, step, low + 0.9 * (high - low), "rise")
     after = after[after > rising[0]]
     if after.size == 0:
         raise MeasurementError("the VGA current never reached 90% of its step after the envelope crossing")
@@ -60,10 +71,11 @@ def loop_lag(time, output, current):
 
 
 def main():
-    imd3 = {}
+    imd3, runs = {}, {}
     errors = 0
     for mode in ("adaptive", "frozen"):
         time, columns = table(f"twotone_{FILES[mode]}.txt")
+        runs[mode] = (time, columns)
         output = column(columns, "v(rf_out)")
         imd3[mode], low_dbm, high_dbm = spectrum(time, output)
         report(f"imd3_{mode}_dbc", imd3[mode])
@@ -73,9 +85,10 @@ def main():
         for line in wrong:
             print(f"twotone {mode}: {line}")
         errors += len(wrong)
-        if mode == "adaptive":
-            report("loop_lag_ns", loop_lag(time, output, column(columns, VGA_CURRENT)))
 
+    (time, columns), (frozen_time, frozen_columns) = runs["adaptive"], runs["frozen"]
+    report("loop_lag_ns", loop_lag(time, column(columns, "v(rf_out)"), column(columns, VGA_CURRENT),
+                                   frozen_time, column(frozen_columns, VGA_CURRENT)))
     report("imd3_improvement_db", imd3["frozen"] - imd3["adaptive"])
     print(f"follow_errors = {errors}")
 
