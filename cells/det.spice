@@ -15,9 +15,9 @@ Xmsoff sink_gate force_en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps
 
 * Source the base reference
 Xmrefn ref_p iref_det vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; 10 uA
-Xmrefp ref_p ref_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+Xmrefp ref_p ref_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; mirror diode for the 10 uA reference
 Xmrefo vb_ref ref_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; low Vsd for slow_cold headroom
-Xqref vb_ref vb_ref ref_e vss npn13G2 Nx=1
+Xqref vb_ref vb_ref ref_e vss npn13G2 Nx=1  ; tracks the followers' Vbe
 Xrref ref_e vss vss rppd w=0.5u l=19.4u  ; 10 k, keeps v_det low for the PMOS comparator input
 Xcref vb_ref vss cap_cmim w=14u l=14u  ; 0.3 pF, holds the base reference
 
@@ -42,43 +42,43 @@ Xcrpull rep_pull vss cap_cmim w=3.6u l=3.6u
 Xmrpd rep_pull pd_int vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Follow the sense base, four instances for matching
-Xqs1 vcc sense_b v_det vss npn13G2 Nx=1
-Xqs2 vcc sense_b v_det vss npn13G2 Nx=1
-Xqs3 vcc sense_b v_det vss npn13G2 Nx=1
-Xqs4 vcc sense_b v_det vss npn13G2 Nx=1
+Xqs1 vcc sense_b v_det vss npn13G2 Nx=1  ; one of four, matches the replica
+Xqs2 vcc sense_b v_det vss npn13G2 Nx=1  ; matches Xqs1
+Xqs3 vcc sense_b v_det vss npn13G2 Nx=1  ; matches Xqs1
+Xqs4 vcc sense_b v_det vss npn13G2 Nx=1  ; matches Xqs1
 Xchs v_det vss cap_cmim w=10u l=10u  ; 150 fF hold
 
 * Copy the follower without RF
-Xqr1 vcc rep_b rep_e vss npn13G2 Nx=1
-Xqr2 vcc rep_b rep_e vss npn13G2 Nx=1
-Xqr3 vcc rep_b rep_e vss npn13G2 Nx=1
-Xqr4 vcc rep_b rep_e vss npn13G2 Nx=1
-Xchr rep_e vss cap_cmim w=10u l=10u
+Xqr1 vcc rep_b rep_e vss npn13G2 Nx=1  ; one of four, matches the sense side
+Xqr2 vcc rep_b rep_e vss npn13G2 Nx=1  ; matches Xqr1
+Xqr3 vcc rep_b rep_e vss npn13G2 Nx=1  ; matches Xqr1
+Xqr4 vcc rep_b rep_e vss npn13G2 Nx=1  ; matches Xqr1
+Xchr rep_e vss cap_cmim w=10u l=10u  ; same hold as the sense side
 
 * Space the ladder taps by the detector law
 Xrl00 rep_e t0 vss rppd w=4u l=42.03u  ; 2.7 k, -3.75 dBm tap
-Xrl01 t0 t1 vss rppd w=4u l=3.48u
-Xrl02 t1 t2 vss rppd w=4u l=3.7u
-Xrl03 t2 t3 vss rppd w=4u l=3.96u
-Xrl04 t3 t4 vss rppd w=4u l=4.26u
-Xrl05 t4 t5 vss rppd w=4u l=4.58u
+Xrl01 t0 t1 vss rppd w=4u l=3.48u  ; -3.25 dBm test tap
+Xrl02 t1 t2 vss rppd w=4u l=3.7u  ; -2.75 dBm test tap
+Xrl03 t2 t3 vss rppd w=4u l=3.96u  ; -2.25 dBm test tap
+Xrl04 t3 t4 vss rppd w=4u l=4.26u  ; -1.75 dBm test tap
+Xrl05 t4 t5 vss rppd w=4u l=4.58u  ; -1.25 dBm test tap
 Xrl06 t5 v_rel vss rppd w=4u l=2.28u  ; -1 dBm release
-Xrl07 v_rel t6 vss rppd w=4u l=2.37u
-Xrl08 t6 t7 vss rppd w=4u l=5.29u
+Xrl07 v_rel t6 vss rppd w=4u l=2.37u  ; -0.75 dBm test tap
+Xrl08 t6 t7 vss rppd w=4u l=5.29u  ; -0.25 dBm test tap
 Xrl09 t7 v_trip vss rppd w=4u l=2.65u  ; 0 dBm trip
-Xrl10 v_trip t8 vss rppd w=4u l=2.75u
-Xrl11 t8 t9 vss rppd w=4u l=5.95u
-Xrl12 t9 t10 vss rppd w=4u l=6.6u
-Xrl13 t10 t11 vss rppd w=4u l=6.94u
-Xrl14 t11 t12 vss rppd w=4u l=7.41u
-Xrl15 t12 t13 vss rppd w=4u l=7.9u
-Xrl16 t13 t14 vss rppd w=4u l=8.43u
-Xrl17 t14 t15 vss rppd w=4u l=8.98u
+Xrl10 v_trip t8 vss rppd w=4u l=2.75u  ; +0.25 dBm test tap
+Xrl11 t8 t9 vss rppd w=4u l=5.95u  ; +0.75 dBm test tap
+Xrl12 t9 t10 vss rppd w=4u l=6.6u  ; +1.25 dBm test tap
+Xrl13 t10 t11 vss rppd w=4u l=6.94u  ; +1.75 dBm test tap
+Xrl14 t11 t12 vss rppd w=4u l=7.41u  ; +2.25 dBm test tap
+Xrl15 t12 t13 vss rppd w=4u l=7.9u  ; +2.75 dBm test tap
+Xrl16 t13 t14 vss rppd w=4u l=8.43u  ; +3.25 dBm test tap
+Xrl17 t14 t15 vss rppd w=4u l=8.98u  ; +3.75 dBm test tap
 Xrl18 t15 iref_lad vss rppd w=1u l=60u  ; 15.5 k, lifts the ladder top near 0.6 V
 
 * Hold the threshold taps against comparator kickback
 Xctrip v_trip vss cap_cmim w=26u l=26u  ; 1 pF, far above the comparator input gate
-Xcrel v_rel vss cap_cmim w=26u l=26u
+Xcrel v_rel vss cap_cmim w=26u l=26u  ; same as Xctrip
 
 * Invert the test controls
 Xmfbn force_b force_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -7,8 +7,8 @@ xq_bot mid vga_base vss vss npn13G2 Nx={nbot}   ; reference density at 4 mA
 xq_top vga_col top mid vss npn13G2 Nx={ntop}   ; keeps the collector load tuned
 
 * Tie the top base to vcc through ballast and bypass
-xr_top vcc top vss rsil w=1u l=26u
-xc_top top vss cap_cmim w=26u l=26u
+xr_top vcc top vss rsil w=1u l=26u   ; 190 ohm ballast, mV of drop
+xc_top top vss cap_cmim w=26u l=26u   ; 1 pF, grounds the cascode base at 28 GHz
 
 * Take the reference current from the bias block
 xr_feed iref_vga vga_bias vss rsil w=2u l=4u   ; 18 ohm, keeps the pin under vdd - 0.15 V
