@@ -20,9 +20,9 @@ Rclk clk_drive tclk 200
 Cscan scan_out 0 10f
 
 * Output level in dB against the start level: flat 2 ns, up 5 dB at 0.2 dB/ns,
-* down 6 dB at 0.4 dB/ns. The start amplitude is set from the small-signal gain.
+* down 7 dB at 0.4 dB/ns. The start amplitude is set from the small-signal gain.
 .param start_peak=20m
-Venv envelope 0 pwl(0 0 2n 0 27n 5 42n -1)
+Venv envelope 0 pwl(0 0 2n 0 27n 5 44.5n -2)
 Bsrc src 0 v = start_peak * pow(10, v(envelope) / 20) * sin(2 * pi * 28e9 * time)
 Vac src src_ac dc 0 ac 1
 Rsrc src_ac rf_in 50
@@ -42,7 +42,7 @@ echo "start_peak_v = $&start_level"
 
 * ramp
 save v(rf_out) v(xdut.cmp) v(envelope)
-tran 1p 42n 0 1p
+tran 1p 44.5n 0 1p
 wrdata trip.txt v(rf_out) v(xdut.cmp) v(envelope)
 .endc
 .end

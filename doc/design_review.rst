@@ -44,13 +44,13 @@ part that does not exist yet and is listed in ``signoff/pending``.
      - high
      - Every network carries DC through its coils (match_in C-L-L, match_mid collector coil plus
        C-L-L, match_out L-L-C).
-     - ``sparam``; ``benches/blocks/rf_chain_ac.sp`` prints each network's loss
+     - ``sparam`` (``loss_match_in_db``, ``loss_match_mid_db``, ``loss_match_out_db``)
    * - DR5
      - With the feed coil at the PA collector the collector sees at least 50 ohm and P1dB falls
        to 3.6 to 3.9 dBm at slow_cold, under the 5 dBm row.
      - high
      - L-L-C output T to 26 to 30 ohm at the collector; cascode bases at vcc.
-     - ``p1db`` (adaptation on and off); Re Z at the PA collector in the block bench
+     - ``p1db`` (adaptation on and off); ``sparam`` (``z_pa_col_real_ohm``)
    * - DR6
      - Recomputed matching losses of 5 to 9 dB bring the worst-corner cascade to 5.6 to 9.5 dB
        against the 9 dB row.
@@ -63,7 +63,7 @@ part that does not exist yet and is listed in ``signoff/pending``.
      - high
      - Cascode bases tied to vcc through ballast and bypass with no switch; only bottom bases,
        mirror nodes and followers are pulled low; reference diodes at 0.5 mA per emitter or less.
-     - ``benches/blocks/domain.sp`` operating-point listing; ``power`` (``ipd_ua``)
+     - ``domain`` operating-point listing of every MOS terminal and HBT; ``power`` (``ipd_ua``)
    * - DR8
      - A PTAT ladder current moves the trip by -1.5 dB at -20 C and +1.5 dB at 85 C, and test
        mode cannot see it because its taps share the ladder.

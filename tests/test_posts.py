@@ -60,6 +60,16 @@ def test_trip_with_a_glitch_fails(run_folder):
         trip.main()
 
 
+def test_trip_without_release_reports_the_trip_alone(run_folder, capsys):
+    write_table(run_folder / "trip.txt", *ramp(-1.5, -5.0))
+    trip.main()
+    output = capsys.readouterr().out
+    found = figures(output.replace("not measured", ""))
+    assert found["trip_dbm"] == pytest.approx(-1.5, abs=0.05)
+    assert "hysteresis_db" not in found and "release_dbm" not in found
+    assert "not measured" in output
+
+
 def test_trip_table_missing_fails(run_folder):
     with pytest.raises(MeasurementError, match="missing"):
         trip.main()

@@ -24,16 +24,22 @@ def main():
     rises, falls = crossings(time, cmp, level, "rise"), crossings(time, cmp, level, "fall")
     if rises.size != 1:
         raise MeasurementError(f"cmp rose {rises.size} times on the ramp, not once")
-    if falls.size != 1 or falls[0] < rises[0]:
-        raise MeasurementError(f"cmp fell {falls.size} times, not once after the trip")
 
     centres, amplitude = cycle_amplitude(time, column(columns, "v(rf_out)"), CARRIER, time[0], time[-1])
+    report("output_start_dbm", float(dbm_from_peak(np.mean(amplitude[(centres > 1e-9) & (centres < 2e-9)]))))
     trip = output_dbm_before(centres, amplitude, rises[0])
-    release = output_dbm_before(centres, amplitude, falls[0])
     report("trip_dbm", trip)
+
+    # release and hysteresis only where the down ramp shows exactly one release
+    if falls.size != 1 or falls[0] < rises[0]:
+        # the trip stands; the missing lines fail the release and hysteresis rows
+        lowest = float(dbm_from_peak(amplitude[-1]))
+        print(f"trip: cmp fell {falls.size} times after the trip, not once, on the way down to "
+              f"{lowest:.2f} dBm, so release_dbm and hysteresis_db are not measured", flush=True)
+        return
+    release = output_dbm_before(centres, amplitude, falls[0])
     report("release_dbm", release)
     report("hysteresis_db", trip - release)
-    report("output_start_dbm", float(dbm_from_peak(np.mean(amplitude[(centres > 1e-9) & (centres < 3e-9)]))))
 
 
 if __name__ == "__main__":

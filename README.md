@@ -38,7 +38,59 @@ without an RF source.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with estimated wire loads and junction
+areas), simulated in ngspice by `signoff sim signoff/kalvar.toml BENCH --corner tt --samples 0`
+on the netlists of this commit. The corner columns come from the same command with
+`--corner slow_cold`, `slow_hot` or `fast_hot`. None comes from the model or an extracted layout:
+the model and the drawn core are not built yet.
+
+| Row | Bench and figure | Limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| gain | sparam.gain_db, default bias | at least 9 dB | 28.36 | 24.52 | 22.38 | 31.82 |
+| stability_k | sparam.k_min, both states, -20 and 85 C | at least 1 | 20.3 | 42.1 | 42.1 | 10.7 |
+| stability_b1 | sparam.b1_min, both states, -20 and 85 C | at least 0 | 0.0050 | 0.0058 | 0.0058 | 0.0042 |
+| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 7.47 | 6.93 | 6.04 | 6.81 |
+| pae (stretch, tt) | p1db.pae_pct | at least 10% | 14.2 | 16.7 | 10.7 | 8.6 |
+| imd3_improvement (tt) | twotone.imd3_improvement_db | at least 6 dB | **1.83** | | | |
+| function_typical (tt) | twotone.follow_errors | 0 | 0 | | | |
+| function | burst.errors | 0 | 0 | **1** | 0 | 0 |
+| wake | wake.wake_ns | at most 50 ns | 9.88 | 14.88 | 13.13 | 7.13 |
+| trip | trip.trip_dbm | -2 to +2 dBm | 0.21 | 0.46 | 0.07 | 0.31 |
+| trip_mismatch (tt) | trip.trip_dbm, 16 samples | -2 to +2 dBm | MISMATCH_TRIP | | | |
+| pq (tt) | power.pq_mw | at most 55 mW | 34.02 | | | 53.17 |
+| ipd (fast_hot) | power.ipd_ua, tclk at 50 MHz | at most 20 uA | 0.74 | | | 2.29 |
+| startup | startup.settle_ns | at most 1000 ns | 0.53 | 4.22 | 5.47 | 0.08 |
+| hysteresis (project) | trip.hysteresis_db | at least 0.5 dB | 1.39 | 2.00 | 1.59 | 1.17 |
+| wake_end_gain (project) | wake.gain_end_error_db | at most 1 dB | 0.13 | 0.15 | 0.15 | 0.11 |
+| startup_slow_ramp (project) | startup.settle_slow_ramp_ns | at most 1000 ns | 0 | 0 | 0 | 0 |
+
+Bold figures miss their limit and stand in `signoff/pending`. The rows of the test mode, the
+sequencer and the model have no figure yet, because those parts are not built.
+
+Other figures at tt, from the same runs:
+
+| Figure | Value | Bench |
+|---|---|---|
+| S21 at 28 GHz, maximum bias / gain step / phase step | 28.86 dB / 0.50 dB / 0.24 degrees | sparam |
+| S11 / S22 at 28 GHz, default bias | -8.1 dB / -4.0 dB | sparam |
+| Loss of match_in / match_mid / match_out | 4.68 / 0.96 / 0.40 dB | sparam |
+| Impedance at the PA collector | 33.1 + j27.3 ohm (55.7 ohm in parallel form) | sparam |
+| Output P1dB with the bias frozen at default | 6.78 dBm | p1db |
+| Peak Vce at P1dB: VGA bottom / top, PA bottom / top | 0.71 / 0.83 / 0.73 / 1.58 V | p1db |
+| Peak Vce 3 dB beyond P1dB: PA top | 1.76 V | p1db |
+| IMD3, frozen / adaptive, worse sideband | -37.4 / -39.3 dBc | twotone |
+| Output tones, adaptive run | -0.97 / -1.03 dBm | twotone |
+| Loop lag, envelope crossing of 0 dBm to 90% of the VGA current step | 1.13 ns (plan: 0.6 ns) | twotone |
+| Release / hysteresis | -1.18 dBm / 1.39 dB | trip |
+| Supply currents, vcc / vdd | 20.37 / 2.89 mA | power |
+| Power-down current with tclk at 50 MHz, test_en low / high | 0.74 / 0.69 uA | power |
+| Start-up: 100 ns ramp / 1 ms ramp / pd released after the ramp | 0.5 / 0 / 12 ns | startup |
+
+The CPU time of each bench at tt on one core of this machine, from the same runs, is: sparam 27 s,
+power 17 s, startup 218 s, wake 264 s, trip 214 s (each of the 16 mismatch samples about the
+same), p1db 464 s, twotone 355 s, burst 445 s. The whole circuit costs 6 to 9 ms of CPU a simulated
+picosecond with a 1 ps largest step, about three times the plan's estimate, so the ramps are shorter
+than the plan's: trip at 0.2 dB/ns up and 0.4 dB/ns down, p1db at 0.5 dB/ns.
 
 ## Commands
 
