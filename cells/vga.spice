@@ -1,6 +1,6 @@
 * Variable-gain cascode
 .subckt vga vga_base vga_bias vga_col vcc vss iref_vga bias_lo pd_int
-+ nbot=11 ntop=8 rshare=1.6k wshare=1u cbyp=0.2p ctrim=2.1f wtrim=1u
++ nbot=11 ntop=8 rshare=4.8k wshare=1u cbyp=0.2p ctrim=5.5f wtrim=4u
 
 * Stack the cascode pair
 xq_bot mid vga_base vss vss npn13G2 Nx={nbot}   ; reference density at 4 mA
@@ -19,7 +19,7 @@ xr_feed iref_vga vga_bias vss rsil w=2u l=4u   ; 18 ohm, keeps the pin under vdd
 xd_main vga_bias vga_bias vss vss npn13G2 Nx=1   ; 0.36 to 0.39 mA, bottom device density
 
 * Divert part of the reference while bias_lo is high
-xd_share vga_bias vga_bias eshare vss npn13G2 Nx=1   ; about 32 uA, mirror ratio 1.09
+xd_share vga_bias vga_bias eshare vss npn13G2 Nx=1   ; small share, mirror ratio near 1.05
 xr_share eshare esw vss rppd w=1u l={(rshare-70)/260*1e-6}   ; sets the share with the switch
 xm_step esw bias_lo vss vss sg13_lv_nmos w={wshare} l=0.13u as={wshare*0.34e-6} ad={wshare*0.34e-6} ps={2*wshare+0.68e-6} pd={2*wshare+0.68e-6}   ; small gate, little kick
 
@@ -28,7 +28,9 @@ xc_bias vga_bias vss cap_cmim w={sqrt(cbyp/1.5e-15)*1e-6} l={sqrt(cbyp/1.5e-15)*
 xm_pd vga_bias pd_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Switch out the input trim capacitor at maximum bias
-xc_trim vga_base trim cap_cmim w={sqrt(ctrim/1.5e-15)*1e-6} l={sqrt(ctrim/1.5e-15)*1e-6}   ; cancels the phase step
+* The trim capacitor gives the step about 1.4 degrees of phase lead at tt on purpose: the output
+* stage lags by about 1.5 degrees at the envelope peak, and a phase-neutral step leaves that AM-PM.
+xc_trim vga_base trim cap_cmim w={sqrt(ctrim/1.5e-15)*1e-6} l={sqrt(ctrim/1.5e-15)*1e-6}   ; phase lead of the step
 xm_trim trim bias_lo vss vss sg13_lv_nmos w={wtrim} l=0.13u ng=2 as={wtrim*0.17u} ad={wtrim*0.17u} ps={wtrim+0.68u} pd={wtrim+0.68u}
 
 * Add estimated wire loads

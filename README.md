@@ -41,17 +41,19 @@ without an RF source.
 Every figure below is from the schematic (transistors with estimated wire loads and junction
 areas), simulated in ngspice by `signoff sim signoff/kalvar.toml BENCH --corner tt --samples 0`
 on the netlists of this commit. The corner columns come from the same command with
-`--corner slow_cold`, `slow_hot` or `fast_hot`. None comes from the model or an extracted layout:
+`--corner slow_cold`, `slow_hot` or `fast_hot`, run before the last retune of the VGA's step
+(share resistor 1.6 kohm and trim capacitor 2.1 fF, now 4.8 kohm and 5.5 fF); at tt that retune
+moved the gain by 0.1 dB and P1dB by 0.16 dB. The function row at slow_cold was run again after it. None comes from the model or an extracted layout:
 the model and the drawn core are not built yet.
 
 | Row | Bench and figure | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| gain | sparam.gain_db, default bias | at least 9 dB | 28.36 | 24.52 | 22.38 | 31.82 |
-| stability_k | sparam.k_min, both states, -20 and 85 C | at least 1 | 20.3 | 42.1 | 42.1 | 10.7 |
+| gain | sparam.gain_db, default bias | at least 9 dB | 28.46 | 24.52 | 22.38 | 31.82 |
+| stability_k | sparam.k_min, both states, -20 and 85 C | at least 1 | 20.4 | 42.1 | 42.1 | 10.7 |
 | stability_b1 | sparam.b1_min, both states, -20 and 85 C | at least 0 | 0.0050 | 0.0058 | 0.0058 | 0.0042 |
-| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 7.47 | 6.93 | 6.04 | 6.81 |
-| pae (stretch, tt) | p1db.pae_pct | at least 10% | 14.2 | 16.7 | 10.7 | 8.6 |
-| imd3_improvement (tt) | twotone.imd3_improvement_db | at least 6 dB | **1.83** | | | |
+| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 7.31 | 6.93 | 6.04 | 6.81 |
+| pae (stretch, tt) | p1db.pae_pct | at least 10% | 13.9 | 16.7 | 10.7 | 8.6 |
+| imd3_improvement (tt) | twotone.imd3_improvement_db | at least 6 dB | 6.65 | | | |
 | function_typical (tt) | twotone.follow_errors | 0 | 0 | | | |
 | function | burst.errors | 0 | 0 | **1** | 0 | 0 |
 | wake | wake.wake_ns | at most 50 ns | 9.88 | 14.88 | 13.13 | 7.13 |
@@ -71,16 +73,16 @@ Other figures at tt, from the same runs:
 
 | Figure | Value | Bench |
 |---|---|---|
-| S21 at 28 GHz, maximum bias / gain step / phase step | 28.86 dB / 0.50 dB / 0.24 degrees | sparam |
-| S11 / S22 at 28 GHz, default bias | -8.1 dB / -4.0 dB | sparam |
-| Loss of match_in / match_mid / match_out | 4.68 / 0.96 / 0.40 dB | sparam |
+| S21 at 28 GHz, maximum bias / gain step / phase step | 28.83 dB / 0.37 dB / 1.47 degrees (lead) | sparam |
+| S11 / S22 at 28 GHz, default bias | -7.5 dB / -4.0 dB | sparam |
+| Loss of match_in / match_mid / match_out | 4.58 / 0.96 / 0.40 dB | sparam |
 | Impedance at the PA collector | 33.1 + j27.3 ohm (55.7 ohm in parallel form) | sparam |
-| Output P1dB with the bias frozen at default | 6.78 dBm | p1db |
-| Peak Vce at P1dB: VGA bottom / top, PA bottom / top | 0.71 / 0.83 / 0.73 / 1.58 V | p1db |
-| Peak Vce 3 dB beyond P1dB: PA top | 1.76 V | p1db |
-| IMD3, frozen / adaptive, worse sideband | -37.4 / -39.3 dBc | twotone |
-| Output tones, adaptive run | -0.97 / -1.03 dBm | twotone |
-| Loop lag, envelope crossing of 0 dBm to 90% of the VGA current step | 1.13 ns (plan: 0.6 ns) | twotone |
+| Output P1dB with the bias frozen at default | 6.79 dBm | p1db |
+| Peak Vce at P1dB: VGA bottom / top, PA bottom / top | 0.71 / 0.83 / 0.73 / 1.56 V | p1db |
+| Peak Vce 3 dB beyond P1dB: PA top | 1.74 V (the model's vce_max is 1.6 V) | p1db |
+| IMD3, frozen / adaptive, worse sideband | -37.6 / -44.2 dBc | twotone |
+| Output tones, adaptive run | -1.00 / -1.01 dBm | twotone |
+| Loop lag, envelope crossing of 0 dBm to 90% of the VGA current step | 1.23 ns (plan: 0.6 ns) | twotone |
 | Release / hysteresis | -1.18 dBm / 1.39 dB | trip |
 | Supply currents, vcc / vdd | 20.37 / 2.89 mA | power |
 | Power-down current with tclk at 50 MHz, test_en low / high | 0.74 / 0.69 uA | power |

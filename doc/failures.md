@@ -73,6 +73,14 @@ cut it to -0.68 mV.
 **NMOS comparator input impossible.** The follower bases must stay below vdd, which keeps v_det
 near 0.1 to 0.2 V, so the comparator input pair is PMOS.
 
+**Phase-neutral gain step left the IMD3 improvement near 2 dB.** With the faster loop, a 0.5 dB
+step held within 0.25 degrees of phase improved IMD3 by only 1.8 dB at tt, and smaller steps (0.17
+to 0.29 dB) by 2.4 to 2.9 dB. The frozen run showed why: at the envelope peak the output stage
+compresses by only about 0.28 dB but lags by about 1.5 degrees, and a phase-neutral step cannot
+cancel that. A share resistor of 4.8 kohm (step 0.37 dB) with a 5.5 fF trim capacitor on a 4 um
+switch gives the step about 1.4 degrees of lead, which cancels most of the output stage's AM-PM.
+This search ran the whole-circuit two-tone bench ten times at tt; the best gave 6.65 dB.
+
 ## Bias
 
 **Cascode bias in triode.** The cascode gate of the reference mirror sat at 0.09 V with the first
