@@ -43,9 +43,9 @@ areas), simulated in ngspice by `signoff sim signoff/kalvar.toml BENCH --corner 
 --samples 0`. None comes from the model or an extracted layout, because the model and the drawn
 core are not built yet. The tt figures of sparam, p1db and twotone, the mismatch run of trip and
 the slow_cold figure of burst were run on the netlists of this commit. The other figures were run
-before the last retune
-of the VGA's step (share resistor 1.6 kohm and trim capacitor 2.1 fF, now 4.8 kohm and 5.5 fF),
-which at tt moved the gain by 0.1 dB and the output P1dB by 0.16 dB and leaves the trip unchanged.
+before the last retune of the VGA's step (share resistor 1.6 kohm and trim capacitor 2.1 fF, now
+4.8 kohm and 5.5 fF), which at tt moved the gain by 0.1 dB and the output P1dB by 0.16 dB and
+leaves the trip unchanged.
 The CI run of `make check` repeats every row at every corner.
 
 | Row | Bench and figure | Limit | tt | slow_cold | slow_hot | fast_hot |

@@ -84,7 +84,7 @@ This search ran the whole-circuit two-tone bench ten times at tt; the best gave 
 **Trip spread under mismatch.** The fixed-seed mismatch run of the trip bench at tt spreads the
 trip from -2.66 to +1.84 dBm (sigma 1.58 dB), against a random budget of 0.7 dB at 3 sigma, so the
 trip_mismatch row is missed. The followers (four instances a side) and the comparator pair (25 um2
-a device) account for about 0.2 dB of sigma by hand. The ladder current path of the bias cell runs
+a device) come to about 0.2 dB of sigma, estimated from their sizes. The ladder current path of the bias cell runs
 through NPN mirrors of single instances, whose 10% area sigma alone moves a 100 mV tap by about
 10 mV (0.7 dB); it is the likeliest cause and is not yet fixed or confirmed by a run per device.
 
