@@ -15,7 +15,7 @@ def test_listing_separates_mos_hbt_and_resistors():
 
 
 def test_raw_voltages_and_a_terminal_above_vdd():
-    values = voltages(os.path.join(CASES, "operating.raw"))
+    values = voltages(os.path.join(CASES, "operating_raw.txt"))
     assert node(values, "0") == 0.0
     assert node(values, "XDUT.CMP") == pytest.approx(1.25)
     highest = max(node(values, n) for n in ["xdut.cmp", "xdut.v_det", "vdd", "0"])
@@ -24,17 +24,17 @@ def test_raw_voltages_and_a_terminal_above_vdd():
 
 
 def test_hbt_vce_sign():
-    values = voltages(os.path.join(CASES, "operating.raw"))
+    values = voltages(os.path.join(CASES, "operating_raw.txt"))
     vce = node(values, "xdut.pa_col") - node(values, "xdut.xpa.mid")
     assert vce == pytest.approx(0.95)
 
 
 def test_truncated_raw_fails():
     with pytest.raises(MeasurementError, match="values"):
-        voltages(os.path.join(CASES, "truncated.raw"))
+        voltages(os.path.join(CASES, "truncated_raw.txt"))
 
 
 def test_unknown_node_fails():
-    values = voltages(os.path.join(CASES, "operating.raw"))
+    values = voltages(os.path.join(CASES, "operating_raw.txt"))
     with pytest.raises(MeasurementError, match="no voltage"):
         node(values, "xdut.nowhere")
