@@ -26,6 +26,7 @@ Rload rf_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+option method=gear reltol=1e-4
 save i(vcc) i(vdd) v(pd) v(tclk) v(test_en)
 tran 50p 1000n 0 0.5n
 wrdata power.txt i(vcc) i(vdd) v(pd) v(tclk) v(test_en)

@@ -41,8 +41,8 @@ without an RF source.
 Every figure below is from the schematic (transistors with estimated wire loads and junction
 areas), simulated in ngspice by `signoff sim signoff/kalvar.toml BENCH --corner CORNER
 --samples 0`. None comes from the model or an extracted layout, because the model and the drawn
-core are not built yet. The tt figures of sparam, p1db and twotone, the mismatch run of trip and
-the slow_cold figure of burst were run on the netlists of this commit. The other figures were run
+core are not built yet. The tt figures of sparam, p1db, twotone and power, the fast_hot figures of power, the mismatch
+run of trip and the slow_cold figure of burst were run on the netlists of this commit. The other figures were run
 before the last retune of the VGA's step (share resistor 1.6 kohm and trim capacitor 2.1 fF, now
 4.8 kohm and 5.5 fF), which at tt moved the gain by 0.1 dB and the output P1dB by 0.16 dB and
 leaves the trip unchanged.
@@ -62,8 +62,8 @@ The CI run of `make check` repeats every row at every corner.
 | trip | trip.trip_dbm | -2 to +2 dBm | 0.21 | 0.46 | 0.07 | 0.31 |
 | trip_mismatch (tt) | trip.trip_dbm, 16 samples | -2 to +2 dBm | **-2.66 to +1.84** | | | |
 | hysteresis_mismatch (project, tt) | trip.hysteresis_db, 16 samples | at least 0.5 dB | **2 samples not measured** | | | |
-| pq (tt) | power.pq_mw | at most 55 mW | 34.02 | | | 53.17 |
-| ipd (fast_hot) | power.ipd_ua, tclk at 50 MHz | at most 20 uA | 0.74 | | | 2.29 |
+| pq (tt) | power.pq_mw | at most 55 mW | 34.26 | | | 53.50 |
+| ipd (fast_hot) | power.ipd_ua, tclk at 50 MHz | at most 20 uA | 0.71 | | | 2.25 |
 | startup | startup.settle_ns | at most 1000 ns | 0.53 | 4.22 | 5.47 | 0.08 |
 | hysteresis (project) | trip.hysteresis_db | at least 0.5 dB | 1.39 | 2.00 | 1.59 | 1.17 |
 | wake_end_gain (project) | wake.gain_end_error_db | at most 1 dB | 0.13 | 0.15 | 0.15 | 0.11 |
@@ -87,8 +87,8 @@ Other figures at tt, from the same runs:
 | Output tones, adaptive run | -1.00 / -1.01 dBm | twotone |
 | Loop lag, envelope crossing of 0 dBm to 90% of the VGA current step | 1.23 ns (plan: 0.6 ns) | twotone |
 | Release / hysteresis | -1.18 dBm / 1.39 dB | trip |
-| Supply currents, vcc / vdd | 20.37 / 2.89 mA | power |
-| Power-down current with tclk at 50 MHz, test_en low / high | 0.74 / 0.69 uA | power |
+| Supply currents, vcc / vdd | 20.53 / 2.89 mA | power |
+| Power-down current with tclk at 50 MHz, test_en low / high | 0.71 / 0.66 uA | power |
 | Start-up: 100 ns ramp / 1 ms ramp / pd released after the ramp | 0.5 / 0 / 12 ns | startup |
 
 The CPU time of each bench at tt on one core of this machine, from the same runs, is: sparam 27 s,

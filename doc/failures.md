@@ -115,3 +115,10 @@ supply and released there, so the VGA's switched reference emitter reconnected w
 saturated. With the comparator's bias flag holding cmp low until it is biased, the ramp runs
 through with adapt_en rising with vdd. The deck keeps Gear integration, reltol 1e-4 and a 20 ns
 largest step on the slow ramp.
+
+**Planted fault crashed the power bench.** With the power-down buffers swapped, the macro powers
+up when pd rises at 300 ns, and at fast_hot ngspice stopped there with a time step too small in
+the VGA's cascode device, so the fault was not caught (a crash is no catch). The power deck now
+uses Gear integration with reltol 1e-4, and the faulty copy reports 35 mA of power-down current
+at fast_hot.
+
