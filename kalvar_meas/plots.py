@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from kalvar_meas import MeasurementError
+from kalvar_meas.post.common import run
 from kalvar_meas.rf import cycle_amplitude, dbm_from_peak
 from kalvar_meas.waves import column, read_table
 
@@ -110,8 +111,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"plots: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "plots")

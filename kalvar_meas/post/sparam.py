@@ -1,11 +1,11 @@
 """S-parameter figures: gain, phase step, stability."""
 
 import os
-import sys
 
 import numpy as np
 
 from kalvar_meas import MeasurementError
+from kalvar_meas.post.common import run
 from kalvar_meas.stability import rollett, worst
 from kalvar_meas.touchstone import write_s2p
 from kalvar_meas.waves import column, read_table, report, run_dir
@@ -116,8 +116,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"sparam: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "sparam")
