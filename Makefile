@@ -8,7 +8,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all tt test check layout blocks crossed plots pending clean
+.PHONY: all tt test check layout layout-plots blocks crossed plots pending clean
 
 all: tt
 
@@ -88,6 +88,10 @@ crossed:
 # datasheet plots from the tt runs, committed under doc/plots
 plots:
 	$(PYTHON) -m kalvar_meas.plots build/signoff doc/plots
+
+# layout pictures of the drawn blocks, rendered by KLayout with the kit's layer colours
+layout-plots: layout
+	$(PYTHON) -m kalvar_meas.layout_plots build/layout doc/plots
 
 pending:
 	@cat signoff/pending

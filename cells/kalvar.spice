@@ -3,7 +3,7 @@
 
 * signal path
 Xmin  rf_in vga_base vga_bias vss match_in
-Xvga  vga_base vga_bias vga_col vcc vss iref_vga bias_lo pd_int vga
+Xvga  vga_base vga_bias vga_col vcc vss iref_vga bias_lo bias_hi pd_int vga
 Xmmid vga_col pa_base pa_bias vcc vss match_mid
 Xpa   pa_base pa_bias pa_col vcc vss iref_pa pd_int pa_out
 Xmout pa_col rf_out vcc vss match_out
@@ -26,6 +26,7 @@ Xw_trip   v_trip   vss cparasitic c=4f
 Xw_rel    v_rel    vss cparasitic c=4f
 Xw_cmp    cmp      vss cparasitic c=5f
 Xw_biaslo bias_lo  vss cparasitic c=8f
+Xw_biashi bias_hi  vss cparasitic c=8f
 Xw_pd     pd_int   vss cparasitic c=20f
 Xw_pdb    pdb_int  vss cparasitic c=10f
 Xw_ivga   iref_vga vss cparasitic c=10f

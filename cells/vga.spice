@@ -1,6 +1,6 @@
 * Variable-gain cascode
-.subckt vga vga_base vga_bias vga_col vcc vss iref_vga bias_lo pd_int
-+ rshare=2.8k wshare=1u cbyp=0.2p ctrim=7.26f wtrim=4u
+.subckt vga vga_base vga_bias vga_col vcc vss iref_vga bias_lo bias_hi pd_int
++ rshare=2.6k cbyp=0.2p ctrim=7.26f wtrim=4u
 
 * The cell is drawn (layout/vga.tcl), so it carries no estimated wire loads: extraction gives them.
 * Keep every size here equal to the layout's, since LVS compares against this netlist.
@@ -41,10 +41,12 @@ xr_feed iref_vga vga_bias vss rsil w=2u l=4u   ; 18 ohm, keeps the pin under vdd
 * of the stage row.
 xd_main vga_bias vga_bias vss vss npn13G2 Nx=1   ; 0.36 to 0.39 mA, bottom device density
 
-* Divert part of the reference while bias_lo is high
+* Divert part of the reference while bias_hi is low
+* bias_hi drives the share resistor from the glue inverter. Raising it reverse-biases xd_share
+* at once, where an open switch below the resistor let its emitter float up on a dying current
+* and stretched the step to 0.25 ns.
 xd_share vga_bias vga_bias eshare vss npn13G2 Nx=1   ; small share, mirror ratio near 1.06
-xr_share eshare esw vss rppd w=1u l={(rshare-70)/260*1e-6}   ; 10.5 um, sets the share with the switch
-xm_step esw bias_lo vss vss sg13_lv_nmos w={wshare} l=0.13u as={wshare*0.34e-6} ad={wshare*0.34e-6} ps={2*wshare+0.68e-6} pd={2*wshare+0.68e-6}   ; small gate, little kick
+xr_share eshare bias_hi vss rppd w=1u l={(rshare-70)/260*1e-6}   ; 9.7 um, sets the share with the inverter's NMOS
 
 * Bypass the mirror node and clamp it in power-down
 xc_bias vga_bias vss cap_cmim w={sqrt(cbyp/1.5e-15)*1e-6} l={sqrt(cbyp/1.5e-15)*1e-6}   ; grounds the shunt coil, retuned with it

@@ -59,7 +59,7 @@ proc port_label {name index layer x y} {
 }
 
 # Keep these sizes equal to cells/vga.spice, which LVS compares
-set share_length 10.5
+set share_length [expr {(2600 - 70) / 260.0}]
 set trim_side 2.2
 
 set pitch 5.8
@@ -205,17 +205,11 @@ rect metal2 -9.5 10.4 -7.155 10.6
 via 1 -9.75 10.5
 puts "vga: bias node wired"
 
-# Divert the share current through xr_share and the step switch
+# Run the share current through xr_share to the bias_hi pin
 set share_y [expr {-($share_length / 2.0 + 0.28)}]
 device rppd xr_share -6.0 $share_y w 1 l $share_length bar 0 guard 0
 rect metal2 -6.4 -18.91 -5.6 [expr {2 * $share_y}]
 rect metal2 -6.4 -0.2 0.0 0.2
-device sg13_lv_nmos xm_step -4.5 -18.76 w 1 l 0.13 nf 1 viagate 0
-rect metal1 -4.715 -18.145 -4.285 -17.6
-rect metal2 -6.4 -18.91 -4.655 -18.61
-rect metal2 -4.345 -19.0 -3.0 -18.6
-via 1 -3.2 -18.8
-rect metal1 -3.45 -19.05 -2.95 -3.0
 
 # Switch the trim capacitor off vga_base at maximum bias
 device cap_cmim xc_trim 20.0 -8.0 w $trim_side l $trim_side
@@ -232,13 +226,12 @@ rect metal2 24.655 -8.4 26.0 -7.6
 via 1 25.8 -8.0
 rect metal1 25.55 -8.25 26.05 -3.0
 
-# Run bias_lo to both switch gates on metal3 below the row
+# Run bias_lo to the trim switch gate on metal3 below the row
 set gate_trim [expr {-8.0 - 2.0 - 0.22}]
-set gate_step [expr {-18.76 - 0.5 - 0.22}]
+set gate_bus -19.78
 stack 24.5 [expr {$gate_trim - 0.3}] 1 3
-stack -4.5 [expr {$gate_step - 0.3}] 1 3
-rect metal3 -4.3 [expr {$gate_step - 0.55}] 25.15 [expr {$gate_step - 0.05}]
-rect metal3 24.7 [expr {$gate_step - 0.55}] 25.2 [expr {$gate_trim - 0.05}]
+rect metal3 9.5 [expr {$gate_bus - 0.25}] 25.15 [expr {$gate_bus + 0.25}]
+rect metal3 24.7 [expr {$gate_bus - 0.25}] 25.2 [expr {$gate_trim - 0.05}]
 puts "vga: switches wired"
 
 # Bypass the cascode base and feed it from vcc through the ballast
@@ -262,8 +255,9 @@ port_label vcc 4 metal1 75.0 33.6
 port_label vss 5 metal1 -9.75 0.0
 rect metal1 -4.83 17.1 -2.97 17.8
 port_label iref_vga 6 metal1 -3.9 17.6
-port_label bias_lo 7 metal3 10.0 [expr {$gate_step - 0.3}]
-port_label pd_int 8 metal1 -7.0 12.22
+port_label bias_lo 7 metal3 10.0 $gate_bus
+port_label bias_hi 8 metal2 -6.0 -18.7
+port_label pd_int 9 metal1 -7.0 12.22
 
 # Check the rules Magic knows, then write the layout
 select top cell

@@ -14,7 +14,7 @@ vsupply_pa vcc vcc_pa dc 0
 * signal path with a current probe at each network port
 xmatch_in rf_in in_out vga_bias 0 match_in
 vprobe_in in_out vga_base dc 0
-xvga vga_base vga_bias vga_col vcc_vga 0 iref_vga bias_lo pd_int vga
+xvga vga_base vga_bias vga_col vcc_vga 0 iref_vga bias_lo bias_hi pd_int vga
 vprobe_col vga_col mid_in dc 0
 xmatch_mid mid_in mid_out pa_bias vcc_vga 0 match_mid
 vprobe_mid mid_out pa_base dc 0

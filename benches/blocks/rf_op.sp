@@ -33,10 +33,10 @@ foreach pass 1 2
   * reference split in the VGA mirror
   let i_main = @q.xvga.xd_main.qnpn13g2[ic]*1e6
   let i_share = @q.xvga.xd_share.qnpn13g2[ic]*1e6
-  let v_esw = v(xvga.esw)
+  let v_share_drive = v(bias_hi)
   echo "i_ref_main_ua_$state = $&i_main"
   echo "i_ref_share_ua_$state = $&i_share"
-  echo "v_step_drain_$state = $&v_esw"
+  echo "v_share_drive_$state = $&v_share_drive"
 
   * Vce and Vbc of every HBT
   let q1ce = v(xvga.mid)

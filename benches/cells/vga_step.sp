@@ -12,7 +12,7 @@ Vdd vdd 0 {vdd}
 
 * signal path between 50 ohm ports
 Xmatch_in rf_in vga_base vga_bias 0 match_in
-Xdut vga_base vga_bias vga_col vcc 0 iref_vga bias_lo pd_int vga
+Xdut vga_base vga_bias vga_col vcc 0 iref_vga bias_lo bias_hi pd_int vga
 Xmatch_mid vga_col pa_base pa_bias vcc 0 match_mid
 Xpa pa_base pa_bias pa_col vcc 0 iref_pa pd_int pa_out
 Xmatch_out pa_col rf_out vcc 0 match_out
@@ -48,6 +48,11 @@ Xload_cmp iref_cmp 0 0 rppd w=1u l=46u
 .param bias_lo_level={vdd}
 Vbias_lo bias_lo_drive 0 {bias_lo_level}
 Rbias_lo bias_lo_drive bias_lo 200
+
+* bias_hi through the glue's inverter, drawn as its two devices
+XNhi bias_hi bias_lo 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+XPhi bias_hi bias_lo vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
+Xw_biashi bias_hi 0 cparasitic c=8f
 
 .control
 * Measure the carrier gain at default bias, then at maximum bias

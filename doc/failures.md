@@ -70,6 +70,20 @@ below the best extracted point: a 2.2 um (7.3 fF) trim capacitor and a 2.8 kohm 
 They give 7.55 dB with the extracted VGA (0.444 dB, 1.59 degrees) and 7.56 dB with the schematic
 (0.414 dB, 1.88 degrees).
 
+**Share path slow to let go.** With the faster comparator, the whole-circuit two-tone run at tt
+still took 0.31 ns from the bias_hi edge to 90% of the VGA current step. A probe of the vga_step
+block deck at tt showed the mirror node itself reaching 90% of its 2.8 mV step only 290 ps after
+the bias_lo edge, because the open step switch left the share diode's emitter (eshare) and the
+switch drain floating. They charged up on the diode's own dying current, so the share current
+decayed hyperbolically rather than stopping. The switch is gone. The share resistor now hangs
+from bias_hi, the output of the glue inverter, which pulls it to vdd and reverse-biases the share
+diode within about 20 ps. The block deck then gives 57 ps from the bias_lo edge (250 ps before)
+and 127 ps from the cmp edge, with the mirror node overshooting its step by about 20% for a few
+tens of picoseconds. The share resistor is 2.6 kohm for the inverter's higher on-resistance
+(mirror ratio 1.057). On the whole circuit at tt (extracted VGA, schematic det and comp) the
+sparam bench gives a 0.429 dB step with 1.65 degrees of lead, and the two-tone bench a loop lag
+of 0.82 ns (1.06 ns before) and an IMD3 improvement of 8.94 dB (8.26 dB before).
+
 **First VGA layout refused by DRC and LVS.** The kit's deck reported TopMetal1 narrower than
 1.64 um at the via stacks to the MIM top plates, a Via4 under a MIM bottom plate, and a notch
 between a TopMetal1 tab and a via pad. LVS did not see xr_share as a resistor, because Magic
