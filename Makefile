@@ -28,11 +28,12 @@ test:
 # draw the core blocks from their Magic scripts
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@echo "== magic $<"
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; cat build/layout/$*.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
 
 # everything CI runs: the small block configurations run alongside the whole circuit
 check: test layout

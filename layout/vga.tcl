@@ -267,17 +267,5 @@ puts "vga: Magic DRC count [drc list count total]"
 file mkdir build/layout
 gds write build/layout/vga.gds
 
-# Add the EXTBlock layer (111/0) over each rppd, which Magic leaves out of its GDS
-exec python3 - << {
-import klayout.db as db
-layout = db.Layout()
-layout.read("build/layout/vga.gds")
-implant = layout.layer(14, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        cell.shapes(block).insert(db.Region(cell.shapes(implant)).merged())
-layout.write("build/layout/vga.gds")
-}
 puts "vga: wrote build/layout/vga.gds"
 quit -noprompt
