@@ -22,7 +22,13 @@ Xqref2 vb_ref vb_ref ref_e vss npn13G2 Nx=1
 Xqref3 vb_ref vb_ref ref_e vss npn13G2 Nx=1
 Xqref4 vb_ref vb_ref ref_e vss npn13G2 Nx=1
 Xrref ref_e vss vss rppd w=1u l=7.2u  ; 1.9 k, lifts the emitters to 0.15 V so the sinks saturate at slow_cold
-Xcref vb_ref vss cap_cmim w=10u l=10u  ; 0.15 pF
+
+* Kick the base reference at the pd edge
+* The falling pd edge steps vb_ref most of the way up through Xcref before iref_det
+* arrives, and the reference diodes clamp any excess.
+Xmpdbn pd_b pd_int vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmpdbp pd_b pd_int vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; drives Xcref within 0.5 ns
+Xcref vb_ref pd_b cap_cmim w=14u l=14u  ; 0.3 pF, larger kicks slow the mirror's finish
 
 * Feed the follower bases
 * The feeds are transmission gates because a lone PMOS barely conducts while vb_ref
@@ -35,9 +41,8 @@ Xrsfeed sense_feed sense_b vss rppd w=0.5u l=19.4u  ; 10 k, blocks RF from the r
 Xrrfeed rep_feed rep_b vss rppd w=0.5u l=19.4u
 
 * Couple rf_out into the sense base
-Xccouple rf_out sense_b cap_cmim w=5.7u l=5.7u  ; 50 fF
-Xcdiv sense_b vss cap_cmim w=2.8u l=2.8u  ; sets k near 0.5
-Xcrepb rep_b vss cap_cmim w=6.4u l=6.4u  ; same base load as the sense side
+Xccouple rf_out sense_b cap_cmim w=5.44u l=5.44u  ; 46 fF against the bases and about 11 fF of drawn wiring
+Xcrepb rep_b vss cap_cmim w=5u l=5u  ; same drawn base load as the sense side, whose wiring is 8 fF less
 
 * Pull the bases low
 Xrspull sense_b sense_pull vss rppd w=0.5u l=9.6u  ; 5 k, keeps RF peaks off the switch drains
@@ -92,8 +97,10 @@ Xrl17 t14 t15 vss rppd w=4u l=8.98u  ; +3.75 dBm test tap
 Xrl18 t15 iref_lad vss rppd w=1u l=60u  ; 15.5 k, lifts the ladder top near 0.6 V
 
 * Hold the threshold taps against comparator kickback
-Xctrip v_trip vss cap_cmim w=14u l=14u  ; 0.3 pF, with 4 kohm settles in 4 ns after power-down
-Xcrel v_rel vss cap_cmim w=14u l=14u  ; same as Xctrip
+* The tap capacitors return to rep_e, not vss, so the taps ride up with the replica
+* after power-down instead of charging through 4 kohm.
+Xctrip v_trip rep_e cap_cmim w=14u l=14u  ; 0.3 pF
+Xcrel v_rel rep_e cap_cmim w=14u l=14u  ; same as Xctrip
 
 * Invert the test controls
 Xmfbn force_b force_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -12,6 +12,7 @@ set lower {
     m Xms2n   n 0.5 0.13 1 sel2b sel2 vss vss
     m Xmsoff  n 1 0.13 1 sink_gate force_en vss vss
     m Xms3n   n 0.5 0.13 1 sel3b sel3 vss vss
+    m Xmpdbn  n 1 0.13 1 pd_b pd_int vss vss
     m Xme1n1  n 0.5 0.13 1 en0 sel0b vss vss
     m Xme1n2  n 0.5 0.13 1 en0 force_b vss vss
     m Xme0n1  n 0.5 0.13 1 en0b sel0 vss vss
@@ -110,6 +111,7 @@ set upper {
     m Xms1p   p 1 0.13 1 sel1b sel1 vdd vdd
     m Xms2p   p 1 0.13 1 sel2b sel2 vdd vdd
     m Xms3p   p 1 0.13 1 sel3b sel3 vdd vdd
+    m Xmpdbp  p 4 0.13 1 pd_b pd_int vdd vdd
     m Xme1p1  p 2 0.13 1 en0_mid sel0b vdd vdd
     m Xme1p2  p 2 0.13 1 en0 force_b en0_mid vdd
     m Xme0p1  p 2 0.13 1 en0b_mid sel0 vdd vdd
@@ -118,21 +120,20 @@ set upper {
     m Xmrfeed p 1 0.13 1 vb_ref vss rep_feed vdd
     m Xmrefp  p 32 0.5 8 ref_p ref_p vdd vdd
     m Xmrefo  p 32 0.5 8 vb_ref ref_p vdd vdd
-    c Xcref 10 10 vb_ref vss
+    c Xcref 14 14 vb_ref pd_b
     c Xcrpull 3.6 3.6 rep_pull vss
     c Xchr 10 10 rep_e vss
     r Xrrfeed_0 0.5 9.7 rep_mid rep_feed
     r Xrrfeed_1 0.5 9.7 rep_mid rep_b
     r Xrrpull 0.5 9.6 rep_pull rep_b
-    C Xcrepb 6.4 6.4 rep_b vss
+    C Xcrepb 5 5 rep_b vss
     q Xqref1 vb_ref vb_ref ref_e
     q Xqref2 vb_ref vb_ref ref_e
     q Xqr1 vcc rep_b rep_e
     q Xqr2 vcc rep_b rep_e
     q Xqr3 vcc rep_b rep_e
     q Xqr4 vcc rep_b rep_e
-    c Xccouple 5.7 5.7 rf_out sense_b
-    C Xcdiv 2.8 2.8 sense_b vss
+    c Xccouple 5.44 5.44 rf_out sense_b
     q Xqs1 vcc sense_b v_det
     q Xqs2 vcc sense_b v_det
     q Xqs3 vcc sense_b v_det
@@ -152,8 +153,8 @@ set upper {
     q Xqref4 vb_ref vb_ref ref_e
     c Xchs 10 10 v_det vss
     c Xcspull 3.6 3.6 sense_pull vss
-    c Xctrip 14 14 v_trip vss
-    c Xcrel 14 14 v_rel vss
+    c Xctrip 14 14 v_trip rep_e
+    c Xcrel 14 14 v_rel rep_e
 }
 set ports {rf_out v_det v_trip v_rel vcc vdd vss iref_det iref_lad pd_int force_en sel0 sel1 sel2 sel3}
 set labels {rep_e}
@@ -188,7 +189,7 @@ proc bounds {row llx lly urx ury} {
 }
 
 # Join sense_b inside the upper row on a Metal5 bus at the height of the npn base
-# stubs, which also runs into the bottom plate of Xccouple and the top-plate pad of Xcdiv.
+# stubs, which also runs into the bottom plate of Xccouple.
 # A channel track here added about 16 fF, which divides the RF coupled into the bases.
 set bus_net sense_b
 set bus_height 1.33
