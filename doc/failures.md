@@ -237,6 +237,25 @@ sit beside them. sense_b is joined on a Metal5 bus in the row instead of a chann
 carries 12.5 fF and the row gives 90.4 mV at tt. About 5 fF of this is in the npn cells' own
 base metal and the bottom plate of Xccouple, as a separate extraction of each shows.
 
+The coupling is now set on the extraction. Xcdiv is gone, so the drawn wiring on sense_b takes its
+place, and Xccouple is 5.44 um square (46 fF). With the divider's pad gone sense_b carries 10.7 fF,
+and rep_b 18.1 fF, so Xcrepb is 5 um square to keep the two base loads equal in the drawn block.
+The det configuration gives these det_0dbm figures on the extracted netlist, against the
+schematic of the same cell (law bench, cell deck):
+
+| Corner | Extracted (mV) | Schematic (mV) |
+|---|---|---|
+| tt | 101.5 | 114.7 |
+| slow_cold | 105.6 | 116.9 |
+| slow_hot | 95.4 | 105.6 |
+| fast_hot | 96.5 | 112.0 |
+
+The schematic can't carry the wiring. A cparasitic on sense_b in cells/det.spice fails the det LVS
+("the schematic holds ideal elements, which can't be drawn"), so the schematic reads 10 to 16 mV
+high, about 0.8 dB of trip, and a whole circuit on the detector's schematic trips that much low.
+With the extracted detector in the whole circuit, the trip bench gives +0.15 dBm at tt and
++0.69 dBm at slow_cold (release -1.46 and -1.41 dBm), against +0.95 and +1.53 dBm before.
+
 **DRC on the narrow detector NMOS.** The generator's Metal2 pads on the gate and drain contacts
 of a 0.5 um finger break the Metal2 space and area rules (M2.b, M2.d). These nine devices are drawn
 without drain and source vias or a guard ring, and their drain and source leave sideways on
@@ -249,13 +268,40 @@ at slow_hot and 53.4 ns at slow_cold, against 50 ns (40 ns at slow_hot on the sc
 of the schematic run at slow_hot shows iref_det settled about 8 ns after the edge, vb_ref still near 0 V
 at 8 ns and rising only from about 12 ns, rep_e reaching its level near 23 ns, and the ladder drop
 v_trip - rep_e then settling with a time constant near 7 ns. The extraction adds wiring on the taps
-and the ladder top, which stretches that tail. The fix is to start the base reference with its bias
-current rather than after it. It is not made yet. The same run set showed the extracted detector at
+and the ladder top, which stretches that tail. The same run set showed the extracted detector at
 90.4 mV for 0 dBm against 101.6 mV on its schematic, which moved the trip to +0.95 dBm at tt and
 +1.53 dBm at slow_cold, and the loop lag at 1.51 ns, which dropped the IMD3 improvement at tt to
 5.75 dB. Until the coupling and the VGA step are retuned on the extracted netlists, the whole
 circuit simulates the schematics of det and comp, and the drawn blocks are judged in their own
 configurations.
+
+A probe of the extracted run at slow_hot showed where the time went. The ladder current arrives
+1 to 2 ns after the edge, but vb_ref only starts once iref_det and ref_p have settled, near 10 ns, and
+reaches its level near 22 ns, because the drawn vb_ref carries 149 fF of wiring besides Xcref.
+rep_e then rises 170 mV in about 5 ns. The taps, held by Xctrip, Xcrel and the comparator's
+reference, lag it through about 5 kohm, so the ladder drop fell to 24 mV and recovered with a time
+constant of 8 to 9 ns. Two changes fix it. An inverter of pd_int now drives the bottom plate of
+Xcref (0.3 pF), so the pd edge steps vb_ref to about 0.6 V before any bias current flows, and the
+reference diodes clamp any excess. Xctrip and Xcrel now return to rep_e instead of vss, so the taps
+ride up with the replica and only the ladder drop itself has to settle. The kick alone gave
+50.1 ns at slow_hot on the extraction, and a larger kick capacitor was slower, because the mirror
+then takes longer to finish the charge. Neither change moves rep_e or the ladder at rest (threshold
+and replica offset unchanged to 0.01 mV on the ready bench).
+
+| Corner | Extracted before (ns) | Extracted now (ns) | Schematic before (ns) | Schematic now (ns) |
+|---|---|---|---|---|
+| tt | not run | 27.5 | not run | 35.0 |
+| slow_cold | 52.2 | 41.5 | not run | 45.4 |
+| slow_hot | 55.1 | 24.1 | 34.8 | 38.6 |
+| fast_hot | not run | 22.8 | not run | 28.4 |
+
+These are ready_ns from the whole-circuit ready bench (extracted VGA, schematic comparator). What
+now limits slow_cold, and the schematic, is an early step of the whole tap cluster. The comparator's
+reference sits at 0.60 V through power-down, and when its tap switch closes at the pd edge it shares
+that charge into v_trip, which now carries rep_e with it (0.35 V and 0.27 V 0.5 ns after the edge at
+slow_cold on the schematic). The replica sink, which only turns on with iref_det near 8 ns, must then
+pull the whole cluster down, and the bias cell's ladder current overshoots by about 4% while iref_lad
+swings. A reference parked near its tap in power-down would remove the step.
 
 ## Bias
 
