@@ -41,6 +41,8 @@ Xrsfeed sense_feed sense_b vss rppd w=0.5u l=19.4u  ; 10 k, blocks RF from the r
 Xrrfeed rep_feed rep_b vss rppd w=0.5u l=19.4u
 
 * Couple rf_out into the sense base
+* Xccouple is set on the extracted block, whose wiring on sense_b takes the place of a
+* divider capacitor. This schematic has none, so it reads about 13 mV high at 0 dBm.
 Xccouple rf_out sense_b cap_cmim w=5.44u l=5.44u  ; 46 fF against the bases and about 11 fF of drawn wiring
 Xcrepb rep_b vss cap_cmim w=5u l=5u  ; same drawn base load as the sense side, whose wiring is 8 fF less
 
