@@ -290,10 +290,10 @@ and replica offset unchanged to 0.01 mV on the ready bench).
 
 | Corner | Extracted before (ns) | Extracted now (ns) | Schematic before (ns) | Schematic now (ns) |
 |---|---|---|---|---|
-| tt | not run | 27.5 | not run | 35.0 |
-| slow_cold | 52.2 | 41.5 | not run | 45.4 |
+| tt | not run | 27.5 | 24.5 | 35.0 |
+| slow_cold | 52.2 | 41.5 | 30.6 | 45.4 |
 | slow_hot | 55.1 | 24.1 | 34.8 | 38.6 |
-| fast_hot | not run | 22.8 | not run | 28.4 |
+| fast_hot | not run | 22.8 | 25.1 | 28.4 |
 
 These are ready_ns from the whole-circuit ready bench (extracted VGA, schematic comparator). What
 now limits slow_cold, and the schematic, is an early step of the whole tap cluster. The comparator's
@@ -302,6 +302,16 @@ that charge into v_trip, which now carries rep_e with it (0.35 V and 0.27 V 0.5 
 slow_cold on the schematic). The replica sink, which only turns on with iref_det near 8 ns, must then
 pull the whole cluster down, and the bias cell's ladder current overshoots by about 4% while iref_lad
 swings. A reference parked near its tap in power-down would remove the step.
+
+On the detector's schematic the same changes make the loop slower at every corner, although
+still within 50 ns. At slow_cold the kick alone gives 40.8 ns and the tap capacitors on rep_e alone
+45.0 ns, against 30.6 ns with neither. A probe there shows rep_e stepping up 60 mV about 23 ns after
+the edge, near the moment the comparator's bias flag clears, and the ladder drop then 12% high and
+recovering with a time constant near 8 ns. With the tap capacitors on rep_e, the comparator's
+kicks on its reference reach rep_e and the ladder top, and the bias cell's ladder current follows
+iref_lad. The extraction, whose wiring loads the taps and rep_e, is less affected. Half of each tap
+capacitor on rep_e and half on vss gave 31.2 ns at slow_cold and 44.9 ns at slow_hot on the
+extraction, so the whole capacitor stays on rep_e.
 
 ## Bias
 
