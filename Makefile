@@ -4,16 +4,17 @@ CONFIG   := signoff/kalvar.toml
 BENCHES  := sparam p1db twotone wake trip power burst startup
 BLOCKS   := $(wildcard benches/blocks/*.sp)
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+REDUCED  := build/pex/det.spice build/pex/comp.spice
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all tt test check layout layout-plots blocks crossed plots pending clean
+.PHONY: all tt test check layout pex layout-plots blocks crossed plots pending clean
 
 all: tt
 
 # run the whole circuit at typical, bench by bench
-tt:
+tt: layout pex
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench (tt)"; \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
@@ -35,8 +36,20 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { echo "$< wrote no $@"; cat build/layout/$*.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
+# extractions for the whole circuit: MOS fingers merged, and on the detector couplings under
+# 0.5 fF grounded; det.toml judges its reduced netlist, comp.toml Magic's own
+COUPLING_det  := 0.5
+COUPLING_comp := 0
+EXTRACT_det   := -D reduced=
+pex: $(REDUCED)
+
+build/pex/%.spice: build/layout/%.gds layout/reduce_extracted.py signoff/%.toml
+	@mkdir -p build/pex
+	signoff extract signoff/$*.toml $* $(EXTRACT_$*)
+	$(PYTHON) layout/reduce_extracted.py build/extracted/$*.spice $@ $(COUPLING_$*)
+
 # everything CI runs: the small block configurations run alongside the whole circuit
-check: test layout
+check: test layout pex
 	@mkdir -p build/check
 	@small=""; \
 	for config in signoff/*.toml; do \

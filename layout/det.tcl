@@ -705,18 +705,4 @@ select top cell
 puts "det: bounding box [box values]"
 gds write build/layout/det.gds
 
-# Add EXTBlock over each rppd, which Magic leaves out of its GDS
-set fix [open build/layout/extblock_det.py w]
-puts $fix {import pya
-layout = pya.Layout()
-layout.read("build/layout/det.gds")
-implant = layout.layer(14, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        for shape in cell.shapes(implant).each():
-            cell.shapes(block).insert(shape.bbox())
-layout.write("build/layout/det.gds")}
-close $fix
-exec klayout -b -r build/layout/extblock_det.py
 quit -noprompt
