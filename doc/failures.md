@@ -395,3 +395,16 @@ a time step too small in one of the extracted VGA's bottom devices (xdut.xvga.x9
 turned on. More Newton iterations alone, or tighter absolute tolerances, still stalled at the same
 instant. A 0.5 ns largest step with 200 iterations a point runs through at slow_hot, fast_hot and
 slow_cold.
+
+**Extracted detector and comparator doubled the CPU time.** Magic's netlist gives every MOS finger
+its own instance, so the comparator's 44 devices became 160 and the detector's 65 became 100, and
+the detector carries 1452 wiring capacitors among 114 nets. The trip bench at tt, run one core
+each with the machine shared, took 258 s of CPU with both blocks schematic, 583 s with both
+extracted, and 368 s once `make pex` merged each device's fingers back into one multi-finger
+instance and grounded the detector's couplings under 0.5 fF (1133 of them, 97 fF of its 1947 fF).
+The reduced netlists gave a trip of 0.935 dBm and a release of -0.579 dBm against 0.948 and
+-0.628 dBm on Magic's, and the detector's det_0dbm row moved by at most 0.3 mV at its four
+corners. Merging the comparator's fingers alone makes its comp_delay deck faster (0.64 to 0.85 ns
+over the four corners against 0.68 to 0.91 ns on Magic's netlist, first comparator layout), so
+signoff/comp.toml keeps judging Magic's own netlist, and the whole-circuit loop lag is read as
+that much optimistic.
