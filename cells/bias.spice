@@ -54,7 +54,7 @@ Xmvc cascode_gate cascode_gate cascode_supply vdd sg13_lv_pmos w=6u l=0.5u as=2.
 * start_sense stays high in power-down and pdb_int gates the kick, so the release pulls the mirror gate at once.
 Xqs start_sense core_base vss vss npn13G2 Nx=1   ; outpulls Xmpu many times over
 Xmpu start_sense vss vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=2u pd=2u   ; weak pull-up
-Xmst mirror_gate start_sense start_tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u   ; strong kick for wake
+Xmst mirror_gate start_sense start_tail vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u   ; ends the core slew near 5 ns at slow_hot
 Xmsw start_tail pdb_int vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.7u pd=8.7u   ; keeps the kick strong
 
 * cut every branch in power-down
@@ -87,8 +87,8 @@ Xcvbe vbe_zero vss cap_cmim w=10u l=10u   ; dominant pole
 
 * kick the Vbe/R loop until vbe_node nears its level
 * Without the kick vbe_node slews at about 1.5 times its final current and the ladder wakes in 15 to 30 ns.
-Xmvbe_pullup vbe_sense vss vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=2u pd=2u   ; weak pull-up
-Xmvbe_sense vbe_sense vbe_node vss vss sg13_lv_nmos w=0.5u l=3u as=0.17p ad=0.17p ps=2u pd=2u   ; lets go near 0.65 V at slow_cold
+Xmvbe_pullup vbe_sense vss vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; weak pull-up, twice the first size for a sharper release
+Xmvbe_sense vbe_sense vbe_node vss vss sg13_lv_nmos w=1u l=3u as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; lets go near 0.65 V at slow_cold
 Xmvbe_kick vbe_gate vbe_sense vbe_kick_tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xmvbe_kick_enable vbe_kick_tail pdb_int vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
