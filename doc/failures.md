@@ -297,6 +297,64 @@ until the Vbe node passes about 0.65 V, and the loop runs at twice its first bia
 brings the ladder in at about 10 ns. Its overshoot (up to four times the final current for 2 to
 3 ns) charges the detector's taps sooner.
 
+**Output compliance measured over a range no load presents.** The first compliance deck held every
+output's drain at 0.7 V and then at vdd - 0.15 V with vdd at 1.08 V, and the VGA, PA, detector and
+comparator outputs each lost about 9.6% (the ladder output 5.3%), because the output PMOS enter
+triode near the top. That range is far wider than any load presents at a corner. In the whole circuit the outputs
+sit at the following drain levels (transient operating point, schematic cells):
+
+| Output | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| iref_vga | 0.840 V | 0.877 V | 0.804 V | 0.793 V |
+| iref_pa | 0.858 V | 0.888 V | 0.827 V | 0.821 V |
+| iref_det | 0.354 V | 0.400 V | 0.379 V | 0.311 V |
+| iref_cmp | 0.433 V | 0.464 V | 0.475 V | 0.413 V |
+| iref_lad | 0.695 V | 0.673 V | 0.682 V | 0.716 V |
+
+The limit is now that each output changes by at most 2% while its drain moves 25 mV either side of
+where its own load holds it at that corner. The span is three times the 3-sigma Vbe spread of a
+single reference emitter and covers the VGA's bias step. 2% is 0.17 dB of VGA gain, and on the
+ladder 2 mV (0.13 dB) of trip. The bias_comply block bench now finds each load's level with the real
+cells (the RF chain, det and comp) and then holds a second bias cell's drains there. Its worst
+output at each corner is the PA (tt 0.62%, slow_cold 1.62%, slow_hot 1.05%, fast_hot 0.35%), and
+the ladder output stays within 0.15 to 0.33%.
+
+A cascode on every output, biased from the core's cascode gate at the density of Xmc, was tried
+and dropped. At slow_cold the PA reference sits 190 mV below vdd, which is too little for a mirror
+and a cascode that both saturate. With the mirror drains at the level of Xmp2 (187 mV below vdd)
+the cascodes ran in triode and the PA output changed by 2.2% over the window. With Xmp2 moved to
+118 mV and then 65 mV below vdd, the cascodes still let the mirror drains drift by 6 to 25 mV as
+the output rose from 0.7 to 0.93 V, which at that depth of triode changed the current by 7 to 9%,
+and the core's two halves no longer ran at the same drain level (detector output 61 to 63 uA
+instead of 40 uA at slow_cold).
+
+**Ladder wake past 10 ns at slow_hot.** The ladder output took 10.6 ns to enter its 5% band at
+slow_hot (bias_wake block bench), against 10 ns for the cell's start. A probe of the same run
+showed two causes. The start kick slewed the mirror gate down from vdd for about 6.5 ns and the
+core then crept over its last 8% for 5 ns more (VGA output 93% at 7 ns and 100% at 14 ns after the
+release), which the Vbe/R loop follows through its bias device. The Vbe/R kick released about 2 ns
+after the Vbe node crossed its threshold, so the node overshot by 30 mV and the ladder dipped to
+79% before it settled. The start kick is now 3 um wide instead of 2 um, and the sense device and
+pull-up of the Vbe/R kick are twice as wide, which keeps its threshold and sharpens its release.
+
+| bias_wake, ns (VGA overshoot) | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| ladder, before | 8.39 | 9.87 | 10.62 | 8.96 |
+| ladder, now | 7.16 | 9.34 | 9.71 | 8.96 |
+| VGA, before | 5.81 (35%) | 8.57 (47%) | 9.66 (0%) | 3.26 (9%) |
+| VGA, now | 6.57 (55%) | 7.97 (69%) | 5.40 (6%) | 4.93 (24%) |
+
+A wider Vbe/R kick (4 um, 10.8 ns at slow_hot), a wider sense device alone (12.1 and 14.2 ns, it let
+go too early) and a 4 um start kick (91% VGA overshoot at tt) were worse. The step responses of
+the bias_loop block deck at tt moved by less than 0.02 ns. The cell's inner nodes still rise briefly
+above vdd at the release edge (max_node_above_vdd of bias_wake), now by 8.2 to 10.8 mV against 6.6
+to 10.4 mV before.
+
+On the whole circuit at tt and slow_hot, against the figures of the last CI run, the wake row went
+from 9.74 to 8.71 ns at tt and from 13.2 to 11.85 ns at slow_hot, loop_ready from 24.5 to 24.1 ns
+and from 40.0 to 38.8 ns, and the trip at tt stayed at +0.034 dBm. The bias_loop bench gives
+64.9 degrees for the ladder loop and 86.7 for the core at tt, and 70.1 and 87.2 at slow_hot.
+
 ## Whole circuit
 
 **Detector forced through too much resistance.** The sparam bench first held v_det above the
