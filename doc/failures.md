@@ -355,6 +355,19 @@ from 9.74 to 8.71 ns at tt and from 13.2 to 11.85 ns at slow_hot, loop_ready fro
 and from 40.0 to 38.8 ns, and the trip at tt stayed at +0.034 dBm. The bias_loop bench gives
 64.9 degrees for the ladder loop and 86.7 for the core at tt, and 70.1 and 87.2 at slow_hot.
 
+**Ladder current suspected of following the burst.** A probe of the burst bench at slow_cold (whole
+circuit with the extracted VGA and the schematics of det and comp, bias cell as before the wake
+change above) read the current into the detector's ladder through a zero-volt source. Averaged over
+each envelope period it was 19.60 uA before the burst, 19.57, 19.61 and 19.60 uA in the three
+periods and 19.65 uA after, while iref_det stayed within 39.88 to 39.89 uA and the mirror gate and
+the Vbe/R gate moved by at most 0.6 mV and 0.13 mV. Over the same periods v_trip - rep_e averaged
+107.3 mV before, 112.6, 108.5 and 107.2 mV during and 100.4 mV after, rising by about 11 mV within
+each period while v_det was high. The same run with the ladder fed from an ideal 19.6 uA source
+gave 107.4, 112.6, 108.5, 107.2 and 100.4 mV, so the bias cell is not the path. The ladder current
+of the real run dipped by 1.3% while the drop rose, which is the tap charge pushing back on the bias
+output, not its cause. The movement comes from the detector and comparator side of the taps and is
+left open there.
+
 ## Whole circuit
 
 **Detector forced through too much resistance.** The sparam bench first held v_det above the
