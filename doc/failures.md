@@ -363,9 +363,9 @@ periods and 19.65 uA after, while iref_det stayed within 39.88 to 39.89 uA and t
 the Vbe/R gate moved by at most 0.6 mV and 0.13 mV. Over the same periods v_trip - rep_e averaged
 107.3 mV before, 112.6, 108.5 and 107.2 mV during and 100.4 mV after, rising by about 11 mV within
 each period while v_det was high. The same run with the ladder fed from an ideal 19.6 uA source
-gave 107.4, 112.6, 108.5, 107.2 and 100.4 mV, so the bias cell is not the path. The ladder current
-of the real run dipped by 1.3% while the drop rose, which is the tap charge pushing back on the bias
-output, not its cause. The movement comes from the detector and comparator side of the taps and is
+gave 107.4, 112.6, 108.5, 107.2 and 100.4 mV, so the bias cell is not the path. In the real run the
+ladder current dipped by up to 1.3% while the taps rose, which follows the taps rather than moving
+them, and its period average did not change. The movement comes from the detector and comparator side of the taps and is
 left open there.
 
 ## Whole circuit
