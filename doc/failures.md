@@ -365,8 +365,8 @@ the Vbe/R gate moved by at most 0.6 mV and 0.13 mV. Over the same periods v_trip
 each period while v_det was high. The same run with the ladder fed from an ideal 19.6 uA source
 gave 107.4, 112.6, 108.5, 107.2 and 100.4 mV, so the bias cell is not the path. In the real run the
 ladder current dipped by up to 1.3% while the taps rose, which follows the taps rather than moving
-them, and its period average did not change. The movement comes from the detector and comparator side of the taps and is
-left open there.
+them, and its period average did not change. The movement comes from the detector and comparator
+side of the taps and is left open there.
 
 ## Whole circuit
 
