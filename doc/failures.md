@@ -350,10 +350,16 @@ the bias_loop block deck at tt moved by less than 0.02 ns. The cell's inner node
 above vdd at the release edge (max_node_above_vdd of bias_wake), now by 8.2 to 10.8 mV against 6.6
 to 10.4 mV before.
 
-On the whole circuit at tt and slow_hot, against the figures of the last CI run, the wake row went
-from 9.74 to 8.71 ns at tt and from 13.2 to 11.85 ns at slow_hot, loop_ready from 24.5 to 24.1 ns
-and from 40.0 to 38.8 ns, and the trip at tt stayed at +0.034 dBm. The bias_loop bench gives
-64.9 degrees for the ladder loop and 86.7 for the core at tt, and 70.1 and 87.2 at slow_hot.
+On the whole circuit the wake and loop_ready rows moved as follows against the last CI run, the
+trip at tt stayed at +0.034 dBm, and the bias_loop bench gives 64.9 degrees for the ladder loop and
+86.7 for the core at tt, and 70.1 and 87.2 at slow_hot.
+
+| Whole circuit, ns | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| wake, before | 9.74 | 15.0 | 13.2 | 6.92 |
+| wake, now | 8.71 | 13.49 | 11.85 | 6.10 |
+| loop_ready, before | 24.5 | 30.6 | 40.0 | 25.1 |
+| loop_ready, now | 24.1 | 28.1 | 38.8 | 24.4 |
 
 **Ladder current suspected of following the burst.** A probe of the burst bench at slow_cold (whole
 circuit with the extracted VGA and the schematics of det and comp, bias cell as before the wake
