@@ -3,7 +3,6 @@
 .include ../../cells/bias.spice
 .include ../../cells/det.spice
 .include ../../cells/comp.spice
-.include ../../cells/glue.spice
 .param bias_lo_level={vdd}
 .include pa_chain.inc
 
