@@ -159,8 +159,13 @@ shows rep_e steady within 2 mV and vb_ref within 2 mV, but the ladder drop v_tri
 105.0 to 110.3 mV over the first envelope period and falls to 98.4 mV after the burst. The detector's
 own paths are not the cause. In a run of the loop_twotone block deck at slow_cold, with ideal
 supplies and reference currents and the tones raised to -1.7 dBm each (+4.3 dBm peaks) from 5 ns,
-rep_e moves 0.02 mV and v_trip 0.08 mV. The ladder current from the bias cell follows the burst, and
-that is still open.
+rep_e moves 0.02 mV and v_trip 0.08 mV. A later probe of the burst bench at slow_cold, with the
+rebuilt ladder current, showed that current steady within 0.1 uA through the burst (19.57 to
+19.65 uA period by period) while v_trip - rep_e still read 107.3 mV before the burst, 112.6, 108.5
+and 107.2 mV in its three periods and 100.4 mV after it. The same run with an ideal 19.6 uA
+ladder source gave the same figures, so the movement comes from the detector and comparator side
+of the taps, not from the bias cell. It is about 0.3 dB of trip in the first period and is still
+open; the burst bench has no errors at slow_cold.
 
 **Follower sinks near triode at slow_cold.** The emitters sat near 0.09 V at slow_cold, at the edge
 of saturation for the sinks. The reference resistor now lifts them to 0.17 V at slow_cold and 0.20 V
