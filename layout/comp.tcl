@@ -3,7 +3,7 @@
 # Rows from the bottom up, each a table: name, type, total width, length, fingers, drain,
 # gate, source, body. A resistor has its ends in the drain and gate columns and lies along
 # the row (type r) or across it (type s), and type g leaves a space. Large devices are drawn
-# as parallel units and the 5 k resistor as two series halves, which LVS merges.
+# as parallel units and the 3 k resistor as two series halves, which LVS merges.
 set rows {
     {
     Xmdum1   p 10   0.25 1  tail     tail     tail     tail
@@ -12,74 +12,80 @@ set rows {
     Xmin_det_b p 50 0.25 5  fold_det v_det    tail     tail
     Xmin_ref_b p 50 0.25 5  fold_ref ref      tail     tail
     Xmdum2   p 10   0.25 1  tail     tail     tail     tail
-    Xmtail   p 80   1    8  tail     tail_p   vdd      vdd
+    Xmtail_a p 80   1    8  tail     tail_p   vdd      vdd
+    Xmtail_b p 80   1    8  tail     tail_p   vdd      vdd
     Xmtailp  p 20   1    2  tail_p   tail_p   vdd      vdd
     Xmcasp   p 5    1    2  vcas     tail_p   vdd      vdd
     }
     {
-    Xmsinkl_a n 40  1    10 fold_ref iref_cmp vss      vss
-    Xmcasl   n 20   0.13 4  load_ref vcas     fold_ref vss
-    Xmcasr   n 20   0.13 4  load_det vcas     fold_det vss
-    Xmsinkr_a n 40  1    10 fold_det iref_cmp vss      vss
+    Xmsinkl_a n 40  0.5  10 fold_ref iref_cmp vss      vss
+    Xmcasl   n 60   0.13 6  load_ref vcas     fold_ref vss
+    Xmcasr   n 60   0.13 6  load_det vcas     fold_det vss
+    Xmsinkr_a n 40  0.5  10 fold_det iref_cmp vss      vss
     }
     {
-    Xmsinkl_b n 40  1    10 fold_ref iref_cmp vss      vss
-    Xrl      r 2    7.7  1  vdd      load_ref -        -
-    Xrr      r 2    7.7  1  vdd      load_det -        -
-    Xmsinkr_b n 40  1    10 fold_det iref_cmp vss      vss
+    Xmsinkl_b n 40  0.5  10 fold_ref iref_cmp vss      vss
+    Xrl      r 2    3.85 1  vdd      load_ref -        -
+    Xmkc     n 4    0.5  1  anti     tail     vss      vss
+    Xrkc     r 2    5.4  1  vdd      anti     -        -
+    Xrr      r 2    3.85 1  vdd      load_det -        -
+    Xmsinkr_b n 40  0.5  10 fold_det iref_cmp vss      vss
     }
     {
-    Xrpa     r 2    7.7  1  vdd      a2       -        -
-    Xmpa     n 8    0.13 2  a2       load_ref s2       vss
-    Xmptail_a n 24  1    6  s2       iref_cmp vss      vss
-    Xmptail_b n 24  1    6  s2       iref_cmp vss      vss
-    Xmpb     n 8    0.13 2  b2       load_det s2       vss
-    Xrpb     r 2    7.7  1  vdd      b2       -        -
+    Xrpa     r 2    5.4  1  vdd      a2       -        -
+    Xmpa     n 16   0.13 4  a2       load_ref s2       vss
+    Xmptail_a n 36  0.5  9  s2       iref_cmp vss      vss
+    Xmptail_b n 36  0.5  9  s2       iref_cmp vss      vss
+    Xmpb     n 16   0.13 4  b2       load_det s2       vss
+    Xrpb     r 2    5.4  1  vdd      b2       -        -
     }
     {
-    Xmstail_a n 24  1    6  s3       iref_cmp vss      vss
-    Xmsb     n 18.4 0.13 4  d2       a2       s3       vss
+    Xmstail_a n 24  0.5  6  s3       iref_cmp vss      vss
+    Xmsb     n 16   0.13 4  d2       a2       s3       vss
     Xmsa     n 16   0.13 4  o2       b2       s3       vss
-    Xmstail_b n 24  1    6  s3       iref_cmp vss      vss
+    Xmstail_b n 24  0.5  6  s3       iref_cmp vss      vss
     }
     {
     space    g 14   -    -  -        -        -        -
     Xmoff_d2 p 1    0.13 1  d2       pdb_int  vdd      vdd
-    Xmsd     p 16   0.3  4  d2       d2       vdd      vdd
-    Xmsm     p 16   0.3  4  o2       d2       vdd      vdd
+    Xmsd     p 16   0.15 4  d2       d2       vdd      vdd
+    Xmsm     p 16   0.15 4  o2       d2       vdd      vdd
     Xmoff_o2 p 1    0.13 1  o2       pdb_int  vdd      vdd
     Xmtp     p 8    0.13 1  t1       o2       vdd      vdd
-    Xmi1p    p 6    0.13 1  cmpb     t1       vdd      vdd
-    Xmop3    p 8    0.13 1  cmp      cmpb     cmp_mid  vdd
-    Xmop2    p 8    0.13 1  cmp_mid  pd_loc   cmp_top  vdd
-    Xmop1    p 8    0.13 1  cmp_top  unbiased vdd      vdd
+    Xmg1p    p 8    0.13 1  cmpb     t1       vdd      vdd
+    Xmg2p    p 1    0.13 1  cmpb     ok       vdd      vdd
+    Xmop     p 6    0.13 1  cmp      cmpb     vdd      vdd
+    Xmokbp   p 2    0.13 1  ok       pd_loc   ok_mid   vdd
+    Xmokap   p 2    0.13 1  ok_mid   unbiased vdd      vdd
     }
     {
     space    g 26   -    -  -        -        -        -
     Xmfoot   n 8    0.13 2  tia_vss  pdb_int  vss      vss
     Xmtn     n 2    0.13 1  t1       o2       tia_vss  vss
-    Xrt_a    s 0.5  9.5  1  rt_mid   o2       -        -
-    Xrt_b    s 0.5  9.5  1  rt_mid   t1       -        -
-    Xmi1n    n 3    0.13 1  cmpb     t1       vss      vss
-    Xmon1    n 2    0.13 1  cmp      cmpb     vss      vss
-    Xmon2    n 1    0.13 1  cmp      pd_loc   vss      vss
-    Xmon3    n 1    0.13 1  cmp      unbiased vss      vss
+    Xrt_a    s 0.5  5.7  1  rt_mid   o2       -        -
+    Xrt_b    s 0.5  5.7  1  rt_mid   t1       -        -
+    Xmg1n    n 2    0.13 1  cmpb     t1       gate_mid vss
+    Xmg2n    n 8    0.13 2  gate_mid ok       vss      vss
+    Xmon     n 3    0.13 1  cmp      cmpb     vss      vss
     Xmstrip  n 6    0.13 1  v_trip   cmpb     ref      vss
     Xmsrel   n 6    0.13 1  v_rel    cmp      ref      vss
+    Xmokan   n 1    0.13 1  ok       unbiased vss      vss
+    Xmokbn   n 1    0.13 1  ok       pd_loc   vss      vss
     }
     {
     Xmenn    n 1    0.13 1  pd_loc   pdb_int  vss      vss
     Xmoff_bias n 1  0.13 1  iref_cmp pd_loc   vss      vss
-    Xmbias   n 8    1    2  iref_cmp iref_cmp vss      vss
-    Xmtailn  n 16   1    4  tail_p   iref_cmp vss      vss
+    Xmbias   n 4    0.5  1  iref_cmp iref_cmp vss      vss
+    Xmtailn  n 8    0.5  2  tail_p   iref_cmp vss      vss
     Xmcasn   n 1    3    1  vcas     vcas     vss      vss
-    Xmokn    n 4    1    1  unbiased iref_cmp vss      vss
+    Xmokn    n 2    0.5  1  unbiased iref_cmp vss      vss
     Xcok     n 8    2    2  vss      unbiased vss      vss
+    Xckc     n 10   2.2  1  ref      anti     ref      vss
     Xmenp    p 1    0.13 1  pd_loc   pdb_int  vdd      vdd
     Xmoff_tail p 1  0.13 1  tail_p   pdb_int  vdd      vdd
     Xmoff_ok p 1    0.13 1  unbiased pdb_int  vdd      vdd
     Xmokp    p 1    3.3  1  unbiased vss      vdd      vdd
-    Xcref    p 12   2    2  vdd      ref      vdd      vdd
+    Xcref    p 4    2    1  vdd      ref      vdd      vdd
     }
 }
 set ports {v_det v_trip v_rel cmp vdd vss iref_cmp pdb_int}
@@ -110,7 +116,7 @@ proc place_at {instance x y} {
 }
 
 # Rank the nets by how much their capacitance slows the decision
-set fast {t1 o2 cmpb cmp d2 a2 b2 load_ref load_det fold_ref fold_det s3 s2 rt_mid tia_vss}
+set fast {t1 o2 cmpb cmp d2 a2 b2 load_ref load_det fold_ref fold_det s3 s2 rt_mid tia_vss gate_mid anti ref}
 proc rank {net} {
     set rank [lsearch $::fast $net]
     if {$rank < 0} { set rank [expr {$net in {vdd vss} ? 200 : 100}] }
