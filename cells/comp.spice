@@ -50,15 +50,15 @@ Xmsd d2 d2 vdd vdd sg13_lv_pmos w=16u l=0.15u ng=4 as=5.44p ad=5.44p ps=34.72u p
 Xmsm o2 d2 vdd vdd sg13_lv_pmos w=16u l=0.15u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 
 * Hold o2 at the inverter threshold
-Xmtn t1 o2 tia_vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xmtp t1 o2 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; strong, holds o2 near d2 for low offset
-Xmfoot tia_vss pdb_int vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; wide, little drop
-Xrt t1 o2 vss rppd w=0.5u l=11.4u  ; 3 k
+Xmtn t1 o2 tia_vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmtp t1 o2 vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; strong, holds o2 near d2 for low offset
+Xmfoot tia_vss pdb_int vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u  ; wide, little drop
+Xrt t1 o2 vss rppd w=0.5u l=7.6u  ; 2 k, low enough to charge the wiring on t1
 
 * Gate the decision with the bias flag
-Xmg1n cmpb t1 gate_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same stack as the held inverter, same threshold
-Xmg2n gate_mid ok vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-Xmg1p cmpb t1 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xmg1n cmpb t1 gate_mid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same stack as the held inverter, same threshold
+Xmg2n gate_mid ok vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+Xmg1p cmpb t1 vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 Xmg2p cmpb ok vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Drive cmp
@@ -86,6 +86,7 @@ Xmoff_bias iref_cmp pd_loc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p p
 Xmoff_tail tail_p pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmoff_d2 d2 pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmoff_o2 o2 pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmoff_kick tail pd_loc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; the floating tail would turn Xmkc on
 Xmoff_ok unbiased pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comp

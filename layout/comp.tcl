@@ -3,7 +3,7 @@
 # Rows from the bottom up, each a table: name, type, total width, length, fingers, drain,
 # gate, source, body. A resistor has its ends in the drain and gate columns and lies along
 # the row (type r) or across it (type s), and type g leaves a space. Large devices are drawn
-# as parallel units and the 3 k resistor as two series halves, which LVS merges.
+# as parallel units and the 2 k resistor as two series halves, which LVS merges.
 set rows {
     {
     Xmdum1   p 10   0.25 1  tail     tail     tail     tail
@@ -51,8 +51,8 @@ set rows {
     Xmsd     p 16   0.15 4  d2       d2       vdd      vdd
     Xmsm     p 16   0.15 4  o2       d2       vdd      vdd
     Xmoff_o2 p 1    0.13 1  o2       pdb_int  vdd      vdd
-    Xmtp     p 8    0.13 1  t1       o2       vdd      vdd
-    Xmg1p    p 8    0.13 1  cmpb     t1       vdd      vdd
+    Xmtp     p 16   0.13 2  t1       o2       vdd      vdd
+    Xmg1p    p 12   0.13 2  cmpb     t1       vdd      vdd
     Xmg2p    p 1    0.13 1  cmpb     ok       vdd      vdd
     Xmop     p 6    0.13 1  cmp      cmpb     vdd      vdd
     Xmokbp   p 2    0.13 1  ok       pd_loc   ok_mid   vdd
@@ -60,12 +60,12 @@ set rows {
     }
     {
     space    g 26   -    -  -        -        -        -
-    Xmfoot   n 8    0.13 2  tia_vss  pdb_int  vss      vss
-    Xmtn     n 2    0.13 1  t1       o2       tia_vss  vss
-    Xrt_a    s 0.5  5.7  1  rt_mid   o2       -        -
-    Xrt_b    s 0.5  5.7  1  rt_mid   t1       -        -
-    Xmg1n    n 2    0.13 1  cmpb     t1       gate_mid vss
-    Xmg2n    n 8    0.13 2  gate_mid ok       vss      vss
+    Xmfoot   n 16   0.13 2  tia_vss  pdb_int  vss      vss
+    Xmtn     n 4    0.13 1  t1       o2       tia_vss  vss
+    Xrt_a    s 0.5  3.8  1  rt_mid   o2       -        -
+    Xrt_b    s 0.5  3.8  1  rt_mid   t1       -        -
+    Xmg1n    n 4    0.13 1  cmpb     t1       gate_mid vss
+    Xmg2n    n 16   0.13 2  gate_mid ok       vss      vss
     Xmon     n 3    0.13 1  cmp      cmpb     vss      vss
     Xmstrip  n 6    0.13 1  v_trip   cmpb     ref      vss
     Xmsrel   n 6    0.13 1  v_rel    cmp      ref      vss
@@ -75,6 +75,7 @@ set rows {
     {
     Xmenn    n 1    0.13 1  pd_loc   pdb_int  vss      vss
     Xmoff_bias n 1  0.13 1  iref_cmp pd_loc   vss      vss
+    Xmoff_kick n 1  0.13 1  tail     pd_loc   vss      vss
     Xmbias   n 4    0.5  1  iref_cmp iref_cmp vss      vss
     Xmtailn  n 8    0.5  2  tail_p   iref_cmp vss      vss
     Xmcasn   n 1    3    1  vcas     vcas     vss      vss
