@@ -227,6 +227,80 @@ inverter. LVS merges both, and cells/comp.spice is unchanged. The extracted comp
 The wiring is still above the 400 fF aimed for. Most of what is left is device metal against the
 guard rings on vss and vdd, which a layout with shared guard rings would reduce.
 
+**Comparator rebuilt for the loop budget.** The comparator's share of the envelope loop is 0.3 ns
+on the comp_delay cell deck (benches/cells/comp_delay.sp, a 60 mV/ns ramp). Probes of the previous
+design at tt found three causes for its 0.60 ns on the schematic and 0.71 ns extracted. The pair's
+tail follows v_det up to the crossing, and the gate of Xmin_ref carries about 5.5 fC of that motion
+into ref, so ref was 7 mV high at the crossing. With the reference driven by an ideal source the
+same netlist gave 0.29 ns instead of 0.40 ns. The charge follows the device area, so a 192/0.13 um
+pair of the same 25 um2 kicked ref just as hard. The fold nodes carried about 300 fF at 330 ohm,
+and the second stage gained only 1.7. After extraction most of the delay sat on o2, t1 and cmpb,
+where the held inverter and the gate stage ran at a few tens of microamps. Deleting the wiring
+capacitors of one of these nets from the extracted netlist saved 36 to 57 ps each.
+
+The pair now runs at 800 uA into 1 mA sinks, 60 um cascodes and 500 ohm loads. The second stage
+runs at 900 uA into 700 ohm, and the converter at 600 uA with a 16 um mirror into a 4/16 um held
+inverter on 2 kohm. An NMOS inverter on the tail (Xmkc into 700 ohm) drives a 10/2.2 um gate
+capacitor on ref with the opposite charge, which takes the kick from 7 mV to about zero at tt. Its
+node must be fast, because the same cancellation through a 5 kohm node and a MIM capacitor still
+left 2.8 mV. The reference capacitor Xcref is cut to 0.1 pF, so the tap still sees about 0.3 pF
+after power-down. Two power-down leaks were met on the way, both at fast_hot with pdb_int low. A
+floating tail turned Xmkc on (689 uA), so the tail is now pulled low in power-down. Parking o2 low
+instead of high drew 678 uA from the parked d2 through the converter pair, so o2 is parked high as
+before and the bias flag still gates the decision in a NAND stack. In power-down at fast_hot the
+comparator draws 5.6 uA besides its 50 uA reference, against 4.2 uA before.
+
+Every attempt is listed below with its power from vdd at tt (comp_dc, reference included), its
+delay at tt on the comp_delay cell deck with the schematic, and what decided it. The rising
+threshold shifts the delay by about 17 ps per mV, so delays with a large offset are not comparable.
+
+| Change | Power (mW) | Delay, tt (ns) | Result |
+|---|---|---|---|
+| Previous design: folded pair, 1 kohm loads, second stage, held inverter on 5 kohm, NOR output | 2.2 | 0.60 | 0.71 ns extracted, threshold -1.0 mV |
+| 192/0.13 um pair, same area | 2.2 | 0.60 | ref still kicked 9 mV, 100/0.25 um kept |
+| Converter mirror into a plain inverter and a NAND gate, no held inverter | not run | 0.70 | o2 swings from the rail, slower |
+| Stage currents doubled, 0.5 um sinks | 3.0 | 0.42 | threshold -5.0 mV, converter pair in triode |
+| Reference capacitor 0.9 pF instead of 0.3 pF | 2.9 | 0.05 faster | slows the taps after power-down, rejected |
+| 150 fF from fold_det to ref | 2.9 | 0.045 faster | loads the fold node, rejected |
+| Cross-coupled NMOS loads on the first and second stages | 3.1 to 3.3 | 0.45 to 0.51 | no gain at the threshold |
+| Kick inverter on the tail into a MIM on ref, 5 kohm | 3.0 | 0.08 faster | kick left at 2.8 mV |
+| Pair at 800 uA, 1 mA sinks, 500 ohm loads, stages at 900 and 600 uA | 4.4 | 0.39 | threshold -1.7 mV |
+| 24 fF from a2 to ref | 4.4 | 0.32 | feeds each decision back onto ref, not pursued |
+| Second stage removed | 3.4 | 0.35 to 0.38 | threshold -2.2 to -3.7 mV, no net gain |
+| Kick inverter at 700 ohm with a gate capacitor, first layout | 4.8 | 0.36 | 0.50 ns extracted, threshold -1.3 mV |
+| Held inverter 4/16 um on 2 kohm, gate stage doubled (now in cells/comp.spice) | 4.9 | 0.34 | 0.44 ns extracted, threshold -1.5 mV |
+
+The drawn comparator is DRC and LVS clean, with 981 fF of wiring over 13,165 um2, and the planted
+gate swap of its input pair still fails LVS. The delays and rising thresholds at the four corners
+of signoff/comp.toml are below, from the comp_delay cell deck and the comp_dc block deck, on the
+schematic and on the netlist that `signoff run signoff/comp.toml` extracted.
+
+| Corner | Schematic (ns) | Extracted (ns) | Extracted before (ns) | Threshold, schematic / extracted (mV) | Current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.34 | 0.44 | 0.71 | -1.5 / -1.1 | 4.06 |
+| slow_cold | 0.46 | 0.59 | 0.91 | -1.6 / -0.9 | 3.62 |
+| slow_hot | 0.44 | 0.59 | 0.81 | -4.6 / -4.2 | 3.57 |
+| fast_hot | 0.34 | 0.43 | 0.68 | +0.3 / +0.3 | 4.49 |
+
+The delay row of signoff/comp.toml (0.3 ns) is still missed at every corner, and most clearly at
+the slow corners. On the extracted netlist at tt, deleting the wiring of cmpb, t1 or o2 still saves
+47, 40 and 36 ps each. A larger held inverter moved the threshold positive and was slower, so the
+next step is the layout of those three nets rather than more current. On the loop_twotone block
+deck at tt, with the detector's schematic, the comparator now switches 0.40 to 0.41 ns after the
+envelope crosses 0 dBm and 0.47 to 0.48 ns after it falls through -1 dBm, against 0.55 to 0.63 ns
+and 0.63 to 0.66 ns with the previous comparator on the same deck.
+The whole-circuit two-tone bench at tt (`signoff sim signoff/kalvar.toml twotone --corner tt
+--samples 0`, which simulates the comparator's schematic) now gives a loop lag of 0.81 ns and an
+IMD3 improvement of 8.51 dB with no follow error, so the loop_lag row (0.6 ns) is still missed.
+
+**Bias flag on a slow supply ramp, rebuilt comparator.** On the comp_powerup block deck at
+slow_cold, cmp is high while vdd rises from 0.874 to 0.900 V (0.90 V peak), and 0.86 V peak at
+slow_hot. A probe at slow_cold shows the reference current there from vdd near 0.82 V and the
+converter's mirror diode d2 near 0.15 V at 0.84 to 0.89 V of vdd, so the converter pair is in
+triode and o2 falls although v_det is 100 mV below the tap. Trimming Xmsb by 6 to 12% did not
+change it. This is still open. At tt and fast_hot cmp stays below 0.26 V while unbiased and low
+once biased.
+
 **Detector output low after extraction.** The first detector layout gave 54.1 mV of det_0dbm
 against 101.6 mV on the schematic. Extraction put 63 fF of wiring on sense_b, where the 50 fF
 coupling capacitor sets the RF swing at the follower bases. In the schematic, 22 fF added to
