@@ -59,7 +59,7 @@ set rows {
     Xmokap   p 2    0.13 1  ok_mid   unbiased vdd      vdd
     }
     {
-    space    g 26   -    -  -        -        -        -
+    space    g 44   -    -  -        -        -        -
     Xmfoot   n 16   0.13 2  tia_vss  pdb_int  vss      vss
     Xmtn     n 4    0.13 1  t1       o2       tia_vss  vss
     Xrt_a    s 0.5  3.8  1  rt_mid   o2       -        -

@@ -269,22 +269,24 @@ threshold shifts the delay by about 17 ps per mV, so delays with a large offset 
 | Second stage removed | 3.4 | 0.35 to 0.38 | threshold -2.2 to -3.7 mV, no net gain |
 | Kick inverter at 700 ohm with a gate capacitor, first layout | 4.8 | 0.36 | 0.50 ns extracted, threshold -1.3 mV |
 | Held inverter 4/16 um on 2 kohm, gate stage doubled (now in cells/comp.spice) | 4.9 | 0.34 | 0.44 ns extracted, threshold -1.5 mV |
+| Same, gate and output row moved under the held inverter's PMOS | 4.9 | 0.34 | 0.42 ns extracted, threshold -1.5 mV |
 
-The drawn comparator is DRC and LVS clean, with 981 fF of wiring over 13,165 um2, and the planted
+The drawn comparator is DRC and LVS clean, with 972 fF of wiring over 13,997 um2, and the planted
 gate swap of its input pair still fails LVS. The delays and rising thresholds at the four corners
 of signoff/comp.toml are below, from the comp_delay cell deck and the comp_dc block deck, on the
 schematic and on the netlist that `signoff run signoff/comp.toml` extracted.
 
 | Corner | Schematic (ns) | Extracted (ns) | Extracted before (ns) | Threshold, schematic / extracted (mV) | Current (mA) |
 |---|---|---|---|---|---|
-| tt | 0.34 | 0.44 | 0.71 | -1.5 / -1.1 | 4.06 |
-| slow_cold | 0.46 | 0.59 | 0.91 | -1.6 / -0.9 | 3.62 |
-| slow_hot | 0.44 | 0.59 | 0.81 | -4.6 / -4.2 | 3.57 |
-| fast_hot | 0.34 | 0.43 | 0.68 | +0.3 / +0.3 | 4.49 |
+| tt | 0.34 | 0.42 | 0.71 | -1.5 / -1.5 | 4.06 |
+| slow_cold | 0.46 | 0.56 | 0.91 | -1.6 / -1.4 | 3.62 |
+| slow_hot | 0.44 | 0.56 | 0.81 | -4.6 / -4.6 | 3.57 |
+| fast_hot | 0.34 | 0.40 | 0.68 | +0.3 / 0.0 | 4.49 |
 
 The delay row of signoff/comp.toml (0.3 ns) is still missed at every corner, and most clearly at
-the slow corners. On the extracted netlist at tt, deleting the wiring of cmpb, t1 or o2 still saves
-47, 40 and 36 ps each. A larger held inverter moved the threshold positive and was slower, so the
+the slow corners. On the previous extraction at tt, deleting the wiring of cmpb, t1 or o2 still saved
+47, 40 and 36 ps each, and moving the gate and output row under the held inverter's PMOS took
+t1 from 28 to 22 fF and cmpb from 31 to 28 fF for 25 ps. A larger held inverter moved the threshold positive and was slower, so the
 next step is the layout of those three nets rather than more current. On the loop_twotone block
 deck at tt, with the detector's schematic, the comparator now switches 0.40 to 0.41 ns after the
 envelope crosses 0 dBm and 0.47 to 0.48 ns after it falls through -1 dBm, against 0.55 to 0.63 ns
