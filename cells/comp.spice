@@ -9,7 +9,7 @@ Xmenp pd_loc pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 Xmbias iref_cmp iref_cmp vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 50 uA
 Xmtailn tail_p iref_cmp vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; 100 uA
 Xmtailp tail_p tail_p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-Xmtail tail tail_p vdd vdd sg13_lv_pmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; 800 uA, gm of the pair in weak inversion
+Xmtail tail tail_p vdd vdd sg13_lv_pmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; 800 uA
 
 * Bias the cascode gates
 Xmcasp vcas tail_p vdd vdd sg13_lv_pmos w=5u l=1u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u  ; 25 uA
@@ -31,8 +31,8 @@ Xrr vdd load_det vss rppd w=2u l=3.85u
 * The tail follows v_det up to the crossing and pushes about 5 fC through the gate of
 * Xmin_ref into ref. Xmkc inverts the tail at a gain near one, and Xckc returns the
 * opposite charge, which keeps ref within about 1 mV of its tap on a 60 mV/ns ramp.
-Xmkc anti tail vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.3 mA
-Xrkc vdd anti vss rppd w=2u l=5.4u  ; 700 ohm, fast against the 0.1 pF of Xckc
+Xmkc anti tail vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.4 mA
+Xrkc vdd anti vss rppd w=2u l=5.4u  ; 700 ohm, fast against the 0.25 pF of Xckc
 Xckc ref anti ref vss sg13_lv_nmos w=10u l=2.2u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; gate capacitor, sized for no net kick at tt
 
 * Amplify again
@@ -79,7 +79,7 @@ Xcok vss unbiased vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36
 * Switch the threshold from v_trip to v_rel once tripped
 Xmstrip v_trip cmpb ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; taps sit low, NMOS passes them
 Xmsrel v_rel cmp ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xcref vdd ref vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.1 pF, Xckc adds 0.2 pF
+Xcref vdd ref vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.1 pF, Xckc adds 0.25 pF
 
 * Disable the bias, park both mirror nodes high
 Xmoff_bias iref_cmp pd_loc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -243,8 +243,8 @@ runs at 900 uA into 700 ohm, and the converter at 600 uA with a 16 um mirror int
 inverter on 2 kohm. An NMOS inverter on the tail (Xmkc into 700 ohm) drives a 10/2.2 um gate
 capacitor on ref with the opposite charge, which takes the kick from 7 mV to about zero at tt. Its
 node must be fast, because the same cancellation through a 5 kohm node and a MIM capacitor still
-left 2.8 mV. The reference capacitor Xcref is cut to 0.1 pF, so the tap still sees about 0.3 pF
-after power-down. Two power-down leaks were met on the way, both at fast_hot with pdb_int low. A
+left 2.8 mV. The reference capacitor Xcref is cut to 0.1 pF, so ref carries about 0.35 pF with
+Xckc, against 0.3 pF before, while the taps charge after power-down. Two power-down leaks were met on the way, both at fast_hot with pdb_int low. A
 floating tail turned Xmkc on (689 uA), so the tail is now pulled low in power-down. Parking o2 low
 instead of high drew 678 uA from the parked d2 through the converter pair, so o2 is parked high as
 before and the bias flag still gates the decision in a NAND stack. In power-down at fast_hot the
