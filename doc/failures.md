@@ -295,6 +295,19 @@ The whole-circuit two-tone bench at tt (`signoff sim signoff/kalvar.toml twotone
 --samples 0`, which simulates the comparator's schematic) now gives a loop lag of 0.81 ns and an
 IMD3 improvement of 8.51 dB with no follow error, so the loop_lag row (0.6 ns) is still missed.
 
+**Loop readiness lost margin with the rebuilt comparator.** The whole-circuit ready bench
+(`signoff sim signoff/kalvar.toml ready`, schematic comparator) gives 38.8 ns at tt against 24.5 ns
+with the previous comparator in the same checkout, and 49.96 ns at slow_hot against 40.0 ns in the
+README's CI run, so the loop_ready row (50 ns) is met with almost no margin. The saved waveforms at
+tt show v_det and rep_e within 2 mV of their final values 20 ns after release, while v_trip is still
+62 mV low at 20 ns and 26 mV low at 25 ns and then settles with a time constant near 7 ns. The kick
+inverter's node falls by about 0.3 V as the tail comes up after power-down, and Xckc carries that
+step onto ref and the trip tap. Holding the tail low in power-down or switching Xmkc off with a
+foot switch changed nothing (38.3 ns), and a PMOS diode load on that node left it too low for the
+gate capacitor. Without the kick inverter and with Xcref back at 0.3 pF the bench gives 31.5 ns at
+tt, but the comparator is then 0.47 ns at tt on its schematic. This is still open. slow_cold and
+fast_hot were not run.
+
 **Bias flag on a slow supply ramp, rebuilt comparator.** On the comp_powerup block deck at
 slow_cold, cmp is high while vdd rises from 0.874 to 0.900 V (0.90 V peak), and 0.86 V peak at
 slow_hot. A probe at slow_cold shows the reference current there from vdd near 0.82 V and the
