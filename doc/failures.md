@@ -300,12 +300,14 @@ IMD3 improvement of 8.51 dB with no follow error, so the loop_lag row (0.6 ns) i
 with the previous comparator in the same checkout, and 49.96 ns at slow_hot against 40.0 ns in the
 README's CI run, so the loop_ready row (50 ns) is met with almost no margin. The saved waveforms at
 tt show v_det and rep_e within 2 mV of their final values 20 ns after release, while v_trip is still
-62 mV low at 20 ns and 26 mV low at 25 ns and then settles with a time constant near 7 ns. The kick
-inverter's node falls by about 0.3 V as the tail comes up after power-down, and Xckc carries that
-step onto ref and the trip tap. Holding the tail low in power-down or switching Xmkc off with a
-foot switch changed nothing (38.3 ns), and a PMOS diode load on that node left it too low for the
-gate capacitor. Without the kick inverter and with Xcref back at 0.3 pF the bench gives 31.5 ns at
-tt, but the comparator is then 0.47 ns at tt on its schematic. This is still open. slow_cold and
+62 mV low at 20 ns and 26 mV low at 25 ns and then settles with a time constant near 7 ns. The
+likeliest cause, not yet probed in the whole circuit, is the kick inverter's node, which must fall
+from vdd to about 0.9 V as the tail comes up after power-down, a step that Xckc carries onto ref
+and the trip tap. Switching Xmkc off with a foot switch instead of holding the tail low changed
+nothing (38.3 ns), and a PMOS diode load on that node left it too low for the gate capacitor.
+Without the kick inverter and with Xcref back at 0.3 pF the bench gives 31.5 ns at tt, but the
+comparator is then 0.47 ns at tt on its schematic, and the other 7 ns against the previous
+comparator are not explained yet. This is still open. slow_cold and
 fast_hot were not run.
 
 **Bias flag on a slow supply ramp, rebuilt comparator.** On the comp_powerup block deck at
