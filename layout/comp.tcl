@@ -384,18 +384,4 @@ file mkdir build/layout
 select top cell
 gds write build/layout/comp.gds
 
-# Add EXTBlock over each rppd, which Magic leaves out of its GDS
-set fix [open build/layout/extblock.py w]
-puts $fix {import pya
-layout = pya.Layout()
-layout.read("build/layout/comp.gds")
-implant = layout.layer(14, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        for shape in cell.shapes(implant).each():
-            cell.shapes(block).insert(shape.bbox())
-layout.write("build/layout/comp.gds")}
-close $fix
-exec klayout -b -r build/layout/extblock.py
 quit -noprompt
