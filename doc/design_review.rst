@@ -195,10 +195,14 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
      - The loop lag was 1.23 ns against 0.6 ns planned (the comparator alone 0.71 ns), leaving
        0.65 dB of margin on the IMD3 row.
      - medium
-     - The comparator's gain stages run at twice the current with 1 kohm loads and a plain output
-       inverter (2.2 mW), 0.60 ns on its cell deck at tt against 0.71 ns before. The loop still
-       misses the 0.6 ns budget, so ``loop_lag`` stands in the pending list.
-     - ``twotone`` (``loop_lag``, and the stretch row ``imd3_margin`` at 7.5 dB)
+     - The comparator was rebuilt at 4.9 mW (pair at 800 uA, a kick canceller on its reference,
+       a held inverter on 2 kohm), 0.42 ns extracted at tt against 0.71 ns, and the VGA's share
+       resistor now hangs from the glue inverter instead of an open switch, which took the mirror's
+       step from 250 ps to 57 ps. The loop still misses the 0.6 ns budget and the comparator its
+       0.3 ns share, so ``loop_lag`` and the comparator's ``delay`` stand in the pending list with
+       their attempts recorded in the design failures.
+     - ``twotone`` (``loop_lag``, and the stretch row ``imd3_margin`` at 7.5 dB); ``delay`` in
+       signoff/comp.toml
    * - C5
      - The bias core is a feedback loop whose stability no bench showed.
      - medium
@@ -223,18 +227,19 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
      - high
      - Every VGA device and the reference are single-emitter instances, and the VGA is drawn in
        Magic with the reference in the middle of the stage row. The trim capacitor (7.3 fF) and the
-       share resistor (2.8 kohm) were retuned by two-tone runs on the extracted VGA. The two-tone bench reads the VGA current in match_mid's collector feed coil,
+       share resistor (2.6 kohm, now driven from bias_hi) were retuned by two-tone runs on the
+       extracted VGA. The two-tone bench reads the VGA current in match_mid's collector feed coil,
        which stays a schematic element.
      - vga LVS; ``twotone`` (``loop_lag_ns``)
    * - C8
      - After power-down the taps charged from zero through about 4.1 kohm into about 3 pF, a
        12 to 13 ns time constant, so the threshold was still short 50 ns after the pd edge.
      - medium
-     - The tap capacitors are 0.3 pF (1 pF before) and the comparator's reference capacitor 0.3
-       pF, so the taps settle in a few nanoseconds after power-down. With the extracted
-       detector and comparator the threshold takes about 53 to 58 ns at the slow corners, because
-       the detector's base reference starts only once its bias current has settled, so the whole
-       circuit still simulates their schematics (listed in the pending list).
+     - The tap capacitors are 0.3 pF and return to rep_e, so the taps ride up with the replica,
+       and the pd edge kicks the detector's base reference up through its bypass capacitor before
+       the bias current arrives. With the drawn detector and comparator the threshold settles in
+       about 38 to 50 ns of the pd edge; the rebuilt comparator's kick canceller costs most of the
+       margin at slow_hot (see the design failures).
      - ``ready`` at every corner (``loop_ready``)
    * - C9
      - The first CI run took about 35 minutes, 40% of it the trip bench, and the next work
@@ -242,7 +247,10 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
      - medium
      - A 2 ps largest step on the trip, wake and burst decks, checked against 1 ps at tt (trip
        0.26 against 0.18 dBm, wake 9.88 against 10.06 ns, burst 0 errors in both, at about 55%
-       of the CPU time); the block configurations run alongside the whole circuit.
+       of the CPU time); the block configurations run alongside the whole circuit. The drawn
+       detector and comparator are simulated with their MOS fingers merged (and the detector's
+       small couplings grounded), which took a trip run at tt from 583 to 368 s of CPU, and the
+       trip and p1db decks use KLU (6 to 10% less CPU, same figures).
      - CI wall time in the README
    * - C10
      - The model as first planned had no test path, so a co-simulated sequencer had nothing to
