@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all tt test check layout pex layout-plots blocks crossed plots pending clean
+.PHONY: all tt test check layout pex compression layout-plots blocks crossed plots pending clean
 
 all: tt
 
@@ -100,6 +100,10 @@ crossed:
 	for bench in $(CROSSED_BENCHES); do cat build/crossed/$$bench.log; done
 
 # datasheet plots from the tt runs, committed under doc/plots
+# compression with adaptive and frozen bias at tt, for the datasheet, outside CI
+compression: layout pex
+	signoff sim benches/datasheet.toml compression --corner tt --samples 0
+
 plots:
 	$(PYTHON) -m kalvar_meas.plots build/signoff doc/plots
 

@@ -23,7 +23,7 @@ CARRIER = 28e9
 def run_folder(build, bench):
     folder = os.path.join(build, f"kalvar.sim.{bench}", "spec", bench, "tt")
     if not os.path.isdir(folder):
-        raise MeasurementError(f"{folder} is missing: run make tt first")
+        raise MeasurementError(f"{folder} is missing: run make tt and make compression first")
     return folder
 
 
@@ -51,11 +51,11 @@ def sparameters(build, out):
 
 def compression(build, out):
     """Output power and gain against available input power, adaptive and frozen bias."""
-    folder = run_folder(build, "p1db")
+    folder = run_folder(build, "compression")
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     gain_axis = axis.twinx()
     for index, label in ((1, "adaptive"), (0, "frozen")):
-        time, columns = read_table(os.path.join(folder, f"p1db_{index}.txt"))
+        time, columns = read_table(os.path.join(folder, f"compression_{index}.txt"))
         centres, source = cycle_amplitude(time, column(columns, "v(src)"), CARRIER, 2.2e-9, time[-1])
         _, output = cycle_amplitude(time, column(columns, "v(rf_out)"), CARRIER, 2.2e-9, time[-1])
         input_dbm, output_dbm = dbm_from_peak(source / 2), dbm_from_peak(output)

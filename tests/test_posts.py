@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kalvar_meas import MeasurementError
-from kalvar_meas.post import power, trip, twotone
+from kalvar_meas.post import compression, power, trip, twotone
 from kalvar_meas.rf import peak_from_dbm
 
 
@@ -146,3 +146,35 @@ def test_loop_lag_without_a_step_fails():
     current = 4e-3 * (1 - 0.08 * envelope / 0.5636)
     with pytest.raises(MeasurementError, match="does not step"):
         twotone.loop_lag(time, output, current, time, current)
+
+
+def compression_ramp(saturation_dbm):
+    time = np.arange(0, 41e-9, 0.5e-12)
+    envelope = np.interp(time, [0, 2e-9, 5e-9, 41e-9], [0, 0, 6, 24])
+    source_dbm = -30 + envelope
+    source_peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (source_dbm / 10))
+    carrier = np.sin(2 * np.pi * 28e9 * time)
+    # a memoryless Rapp stage of 20 dB gain, driven by the available power
+    linear_peak = 10 * source_peak / 2
+    saturation_peak = peak_from_dbm(saturation_dbm)
+    output_peak = linear_peak / (1 + (linear_peak / saturation_peak) ** 4) ** 0.25
+    zero = np.zeros_like(time)
+    return time, {"v(src)": source_peak * carrier, "v(rf_out)": output_peak * carrier,
+                  "i(vcc)": zero, "i(vdd)": zero, "v(xdut.bias_hi)": zero}
+
+
+def test_compression_reports_both_modes_in_order(run_folder, capsys):
+    write_table(run_folder / "compression_1.txt", *compression_ramp(12.0))
+    write_table(run_folder / "compression_0.txt", *compression_ramp(9.0))
+    compression.main()
+    found = figures(capsys.readouterr().out)
+    assert found["gain_small_adaptive_db"] == pytest.approx(20.0, abs=0.1)
+    # a Rapp stage with p = 2 is 1 dB compressed at 2.16 dB below its saturation level
+    assert found["op1db_adaptive_dbm"] == pytest.approx(12.0 - 2.16, abs=0.1)
+    assert found["op1db_frozen_dbm"] == pytest.approx(9.0 - 2.16, abs=0.1)
+
+
+def test_compression_without_the_frozen_run_fails(run_folder):
+    write_table(run_folder / "compression_1.txt", *compression_ramp(12.0))
+    with pytest.raises(MeasurementError, match="compression_0"):
+        compression.main()

@@ -22,9 +22,6 @@ DEVICES = {
 }
 
 
-FILES = {"adaptive": 1, "frozen": 0}
-
-
 def sweep(time, columns):
     """Available input power and output power for each carrier period of the ramp."""
     centres, source = cycle_amplitude(time, column(columns, "v(src)"), CARRIER, SMALL_SIGNAL[0], time[-1])
@@ -52,33 +49,34 @@ def peak_vce(time, columns, until):
     return peaks
 
 
-def main():
-    for mode in ("adaptive", "frozen"):
-        time, columns = table(f"p1db_{FILES[mode]}.txt")
-        centres, input_dbm, output_dbm = sweep(time, columns)
-        small = (centres >= SMALL_SIGNAL[0]) & (centres <= SMALL_SIGNAL[1])
-        gain_small = float(np.mean(output_dbm[small] - input_dbm[small]))
-        ramp = centres >= RAMP_START
-        order = np.nonzero(ramp)[0]
-        p1db, p1db_input = output_p1db(input_dbm[order], output_dbm[order], gain_small)
-        instant = float(np.interp(p1db_input, input_dbm[order], centres[order]))
-        suffix = "" if mode == "adaptive" else "_frozen"
-        report(f"gain_small{suffix}_db", gain_small)
-        report(f"op1db{suffix}_dbm", p1db)
-        if mode != "adaptive":
-            continue
+def compression_point(time, columns):
+    """Small-signal gain, output P1dB and its available input power, and the ramp's samples."""
+    centres, input_dbm, output_dbm = sweep(time, columns)
+    small = (centres >= SMALL_SIGNAL[0]) & (centres <= SMALL_SIGNAL[1])
+    gain_small = float(np.mean(output_dbm[small] - input_dbm[small]))
+    order = np.nonzero(centres >= RAMP_START)[0]
+    p1db, p1db_input = output_p1db(input_dbm[order], output_dbm[order], gain_small)
+    return gain_small, p1db, p1db_input, centres[order], input_dbm[order]
 
-        # efficiency and device stress at P1dB and beyond
-        output_watts = 1e-3 * 10 ** (p1db / 10)
-        input_watts = 1e-3 * 10 ** (p1db_input / 10)
-        report("pae_pct", 100 * (output_watts - input_watts) / mean_power(time, columns, instant))
-        overdrive = float(np.interp(p1db_input + OVERDRIVE_DB, input_dbm[order], centres[order]))
-        if p1db_input + OVERDRIVE_DB > input_dbm.max():
-            raise MeasurementError("the ramp ends before 3 dB of overdrive")
-        for name, value in peak_vce(time, columns, instant).items():
-            report(f"vce_peak_{name}_v", value)
-        for name, value in peak_vce(time, columns, overdrive).items():
-            report(f"vce_peak_overdrive_{name}_v", value)
+
+def main():
+    time, columns = table("p1db_1.txt")
+    gain_small, p1db, p1db_input, centres, input_dbm = compression_point(time, columns)
+    instant = float(np.interp(p1db_input, input_dbm, centres))
+    report("gain_small_db", gain_small)
+    report("op1db_dbm", p1db)
+
+    # efficiency and device stress at P1dB and beyond
+    output_watts = 1e-3 * 10 ** (p1db / 10)
+    input_watts = 1e-3 * 10 ** (p1db_input / 10)
+    report("pae_pct", 100 * (output_watts - input_watts) / mean_power(time, columns, instant))
+    if p1db_input + OVERDRIVE_DB > input_dbm.max():
+        raise MeasurementError("the ramp ends before 3 dB of overdrive")
+    overdrive = float(np.interp(p1db_input + OVERDRIVE_DB, input_dbm, centres))
+    for name, value in peak_vce(time, columns, instant).items():
+        report(f"vce_peak_{name}_v", value)
+    for name, value in peak_vce(time, columns, overdrive).items():
+        report(f"vce_peak_overdrive_{name}_v", value)
 
 
 if __name__ == "__main__":
