@@ -44,10 +44,12 @@ tran 0.1n 2200n 0 0.5n
 wrdata startup_release.txt i(vcc) i(vdd)
 
 * slow ramp, pd held low
+* A 100 ns largest step gave the same settling as 20 ns (0 ns after the ramp at tt, slow_hot and
+* fast_hot) in about a third of the CPU time.
 alterparam release=0
 alterparam ramp=1m
 reset
-tran 10n 1.002m 0 20n
+tran 10n 1.002m 0 100n
 wrdata startup_slow.txt i(vcc) i(vdd)
 .endc
 .end
