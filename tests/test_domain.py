@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, figures
 from kalvar_meas import MeasurementError
 from kalvar_meas.post import domain
 
@@ -20,22 +20,10 @@ def write_raw(path, levels):
     path.write_text("\n".join(lines) + "\n")
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ", 1)
-            found[name.strip()] = float(value)
-    return found
-
-
 @pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_VCC", "1.5")
-    shutil.copy(os.path.join(CASES, "expanded_listing.txt"), tmp_path / "expanded.txt")
-    return tmp_path
+def listed(run_folder):
+    shutil.copy(os.path.join(CASES, "expanded_listing.txt"), run_folder / "expanded.txt")
+    return run_folder
 
 
 def levels(cmp=1.0, pa_col=1.5, top=1.45, mid=0.55):
@@ -44,12 +32,12 @@ def levels(cmp=1.0, pa_col=1.5, top=1.45, mid=0.55):
 
 
 @pytest.mark.parametrize("order", ["operating first", "power-down first"])
-def test_worst_of_both_states(run_folder, capsys, order):
+def test_worst_of_both_states(listed, capsys, order):
     high = levels(cmp=1.25, pa_col=1.5, top=1.45, mid=0.3)
     low = levels(cmp=1.1, pa_col=1.5, top=0.2, mid=0.0)
     first, second = (high, low) if order == "operating first" else (low, high)
-    write_raw(run_folder / "operating.raw", first)
-    write_raw(run_folder / "powerdown.raw", second)
+    write_raw(listed / "operating.raw", first)
+    write_raw(listed / "powerdown.raw", second)
     domain.main()
     found = figures(capsys.readouterr().out)
     assert found["mos_above_vdd_mv"] == pytest.approx(50, abs=0.01)
@@ -57,26 +45,26 @@ def test_worst_of_both_states(run_folder, capsys, order):
     assert found["hbt_vcb_max_v"] == pytest.approx(1.3, abs=1e-4)
 
 
-def test_terminals_at_or_below_vdd_give_zero(run_folder, capsys):
-    write_raw(run_folder / "operating.raw", levels(cmp=0.9))
-    write_raw(run_folder / "powerdown.raw", levels(cmp=0.0))
+def test_terminals_at_or_below_vdd_give_zero(listed, capsys):
+    write_raw(listed / "operating.raw", levels(cmp=0.9))
+    write_raw(listed / "powerdown.raw", levels(cmp=0.0))
     domain.main()
     found = figures(capsys.readouterr().out)
     assert found["mos_above_vdd_mv"] == 0
     assert found["mos_above_vdd_operating_mv"] == 0
 
 
-def test_forward_collector_base_is_not_reverse(run_folder, capsys):
+def test_forward_collector_base_is_not_reverse(listed, capsys):
     saturated = levels(pa_col=0.4, top=0.9, mid=0.3)
-    write_raw(run_folder / "operating.raw", saturated)
-    write_raw(run_folder / "powerdown.raw", saturated)
+    write_raw(listed / "operating.raw", saturated)
+    write_raw(listed / "powerdown.raw", saturated)
     domain.main()
     found = figures(capsys.readouterr().out)
     assert found["hbt_vbc_max_operating_v"] == pytest.approx(0.5, abs=1e-4)
     assert found["hbt_vcb_max_v"] == pytest.approx(-0.5, abs=1e-4)
 
 
-def test_missing_powerdown_state_fails(run_folder):
-    write_raw(run_folder / "operating.raw", levels())
+def test_missing_powerdown_state_fails(listed):
+    write_raw(listed / "operating.raw", levels())
     with pytest.raises(MeasurementError, match="powerdown.raw"):
         domain.main()

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import figures
 from kalvar_meas import MeasurementError
 from kalvar_meas.post import compression, power, trip, twotone
 from kalvar_meas.rf import peak_from_dbm
@@ -10,23 +11,6 @@ def write_table(path, time, columns):
     names = ["time"] + list(columns)
     data = np.column_stack([time] + [columns[name] for name in columns])
     np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        if "=" in line:
-            name, value = line.split("=", 1)
-            found[name.strip()] = float(value.split()[0])
-    return found
-
-
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_VCC", "1.5")
-    return tmp_path
 
 
 def ramp(trip_dbm, release_dbm, rises=1, start_dbm=-5.0):
