@@ -3,7 +3,7 @@
 
 * select the VGA bias
 Xbias_lo bias_lo cmp adapt_en vdd vss sg13g2_nand2_2   ; one stage from cmp
-Xbias_hi bias_hi bias_lo vdd vss sg13g2_inv_1   ; sinks the VGA's 25 uA share current
+Xbias_hi bias_hi pd_int bias_lo vdd vss sg13g2_nor2_2   ; sinks the VGA's 25 uA share current, low in power-down whatever cmp does
 
 * buffer pd
 Xpd_buffer pd_int pd vdd vss sg13g2_buf_4   ; about 50 fF of switch gates

@@ -83,7 +83,7 @@ set rows {
     Xcok     n 8    2    2  vss      unbiased vss      vss
     Xckc     n 10   2.2  1  ref      anti     ref      vss
     Xmenp    p 1    0.13 1  pd_loc   pdb_int  vdd      vdd
-    Xmoff_tail p 1  0.13 1  tail_p   pdb_int  vdd      vdd
+    Xmoff_tail p 4  0.13 1  tail_p   pdb_int  vdd      vdd
     Xmoff_ok p 1    0.13 1  unbiased pdb_int  vdd      vdd
     Xmokp    p 1    3.3  1  unbiased vss      vdd      vdd
     Xcref    p 4    2    1  vdd      ref      vdd      vdd

@@ -162,12 +162,15 @@ tool. Only a run whose last line is
 
 | Command | What it does |
 |---|---|
-| `make` | runs every whole-circuit bench at the typical corner through `signoff sim` and prints the results table |
-| `make layout` | draws vga, det and comp from their Magic scripts into `build/layout/` |
-| `make check` | runs the measurement tests (pytest) and `make layout`, then `signoff run` on every configuration in `signoff/` (the block configurations alongside the whole circuit), then prints `signoff/pending` |
+| `make` | draws the core, reduces its extractions, runs every whole-circuit bench at the typical corner through `signoff sim` and prints the results table |
+| `make layout` | draws vga, det and comp from their Magic scripts into `build/layout/`, with the EXTBlock layer added over each rppd |
+| `make pex` | extracts det and comp through `signoff extract` and merges each MOS's fingers into one device (on det also grounding couplings under 0.5 fF) into `build/pex/`, the netlists that the whole circuit simulates |
+| `make check` | runs the pytest cases, `make layout` and `make pex`, then `signoff run` on every configuration in `signoff/` (the block configurations alongside the whole circuit), then prints `signoff/pending` |
 | `make blocks CORNER=slow_cold` | runs the block benches of `benches/blocks/` at one corner of `benches/blocks/corners/` (default tt), four locked and four crossed |
 | `make crossed` | runs the shortest whole-circuit benches at the four crossed corners of `benches/crossed.toml`, outside CI |
-| `make plots` | draws the datasheet plots of `doc/plots/` from the tt runs of `make` |
+| `make compression` | runs the compression deck with adaptive and frozen bias at tt (`benches/datasheet.toml`), outside CI |
+| `make plots` | draws the S-parameter, compression and two-tone plots of `doc/plots/` from the tt runs of `make` and `make compression` |
+| `make layout-plots` | renders the layouts of the drawn blocks into `doc/plots/` with KLayout |
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the PATH and
 calls `make check`.
@@ -180,8 +183,8 @@ calls `make check`.
 | `benches/` | whole-circuit benches, plain ngspice decks, each instantiating `kalvar` between 50 ohm ports |
 | `benches/blocks/` | block benches with their real loads, run from a folder holding `benches/blocks/.spiceinit` and the corner file as `corner.inc` |
 | `benches/cells/` | the decks of the drawn blocks' own rows |
-| `layout/` | one Magic script a drawn block (vga, det, comp), placing the kit's devices |
-| `kalvar_meas/` | measurement code run after each bench: two-tone spectrum, stability factors, compression, instants |
-| `tests/` | pytest cases of the measurement code; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
+| `layout/` | one Magic script a drawn block (vga, det, comp), placing the kit's devices, the EXTBlock step and the extraction reducer |
+| `kalvar_meas/` | measurement code run after each bench (two-tone spectrum, stability factors, compression, instants) and the plot scripts |
+| `tests/` | pytest cases of the measurement code and the extraction reducer; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the whole circuit and each drawn block), the copy of the locked limits and the pending list |
 | `doc/` | design review table and design failures |
