@@ -59,7 +59,7 @@ Xmsw start_tail pdb_int vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8
 
 * cut every branch in power-down
 * cascode_gate is grounded in power-down so Xmc conducts at release before Xqc has current.
-Xmoff_gate mirror_gate pdb_int vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.7u pd=8.7u   ; shuts every output
+Xmoff_gate mirror_gate pdb_int vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u   ; lifts 4.5 pF of output gates within about 1 ns, so no output feeds its clamped load for long
 Xmoff_base core_base pd_int vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; no load in power-down
 Xmon_cascode cascode_supply pd_int vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; small drop at 75 uA
 Xmoff_cascode cascode_gate pd_int vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; no load in power-down

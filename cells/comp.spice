@@ -82,7 +82,7 @@ Xmsrel v_rel cmp ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u p
 Xcref vdd ref vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.1 pF, Xckc adds 0.25 pF
 
 * Disable the bias, park both mirror nodes high
-Xmoff_bias iref_cmp pd_loc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmoff_bias iref_cmp pd_loc vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; clears 1.4 pF of sink gates within a few ns, so the 3.5 mA stages stop
 Xmoff_tail tail_p pdb_int vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; lifts 1.7 pF of mirror gates within 1 ns, since Xmtail conducts into Xmoff_kick until it does
 Xmoff_d2 d2 pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmoff_o2 o2 pdb_int vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

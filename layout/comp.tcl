@@ -74,7 +74,7 @@ set rows {
     }
     {
     Xmenn    n 1    0.13 1  pd_loc   pdb_int  vss      vss
-    Xmoff_bias n 1  0.13 1  iref_cmp pd_loc   vss      vss
+    Xmoff_bias n 4  0.13 1  iref_cmp pd_loc   vss      vss
     Xmoff_kick n 1  0.13 1  tail     pd_loc   vss      vss
     Xmbias   n 4    0.5  1  iref_cmp iref_cmp vss      vss
     Xmtailn  n 8    0.5  2  tail_p   iref_cmp vss      vss
