@@ -581,3 +581,18 @@ corners. Merging the comparator's fingers alone makes its comp_delay deck faster
 over the four corners against 0.68 to 0.91 ns on Magic's netlist, first comparator layout), so
 signoff/comp.toml keeps judging Magic's own netlist, and the whole-circuit loop lag is read as
 that much optimistic.
+
+**bias_hi glitch and slow shut-down at power-down.** The first CI run with the rebuilt comparator
+(commit b86d2b9) failed the function row: the burst bench found bias_hi high for about a
+nanosecond at the pd edge after the burst at tt, slow_cold and slow_hot, and 101 to 113 uA drawn
+7 ns after power-down at the slow corners (limit 100 uA, 90 to 93 uA before). The comparator
+parks o2 high as soon as pdb_int falls, which lifts t1 through its 2 kohm feedback resistor,
+while its bias flag clears one inverter later, so cmp pulsed high. The glue now makes bias_hi a
+NOR of bias_lo and pd_int, so the VGA stays at default bias in power-down whatever cmp does;
+the two-tone bench at tt then gave a loop lag of 0.70 ns and an IMD3 improvement of 9.63 dB. A
+probe of the burst bench at slow_hot (iref_cmp, the comparator's tail mirror, the bias cell's
+mirror gate and its outputs) showed the tail mirror's 1.7 pF of gates rising through a 1 um
+switch while Xmtail still fed the tail pull-down, and, once that switch was 4 um and the
+comparator's sink pull-down 4 um as well, the bias cell's mirror gate still 0.22 V short of vdd
+5 ns after the edge with iref_pa at 0.59 V; the current then read 105.5 uA. The bias cell's
+mirror-gate pull-up is now 16 um (4 um).
