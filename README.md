@@ -23,9 +23,13 @@ without an RF source.
 
 The core (vga, det and comp) is drawn in Magic by one script a block in `layout/`. Each drawn
 block passes DRC and LVS in its own configuration (`signoff/vga.toml`, `signoff/det.toml`,
-`signoff/comp.toml`), with one row on the block alone. The whole-circuit benches simulate the
-extracted VGA. The detector and comparator stay schematic there until the loop is retuned on their
-extracted netlists (see Open items).
+`signoff/comp.toml`), with one row on the block alone, and every whole-circuit bench simulates the
+extracted core. The VGA is simulated from Magic's netlist. The detector and comparator are
+simulated from their extractions after `make pex`, which merges each MOS's fingers back into one
+multi-finger device and, on the detector, moves coupling capacitors under 0.5 fF to ground at both
+ends. This halves the CPU time of a whole-circuit run. On the detector it moved det_0dbm by at most
+0.3 mV, and on the comparator it shortens the comp_delay deck by about 0.04 to 0.06 ns against
+Magic's finger-by-finger netlist, which `signoff/comp.toml` keeps judging (see the design failures).
 
 ## Ports
 
@@ -141,14 +145,17 @@ above, and the layout pictures from the layout scripts of this commit.
 Everything that is not met or not built stands in `signoff/pending`, which `make check` prints.
 The main ones are:
 
-- The loop lag is 1.06 ns at tt against the 0.6 ns of the loop budget. The comparator takes 0.60 ns
-  on its schematic and 0.68 to 0.91 ns extracted, against 0.3 ns in the budget.
-- With the extracted detector and comparator in the whole circuit, the IMD3 improvement at tt fell
-  to 5.75 dB, the trip moved to +0.95 dBm at tt and +1.53 dBm at slow_cold, and the loop took 57.5 ns
-  to be ready at slow_hot. Their coupling and the VGA step must be retuned on the extracted netlists
-  before the whole circuit simulates them.
-- The bias cell's outputs lose about 9.6% of their current at vdd 1.08 V near the top of their
-  compliance.
+- The loop lag is LAG ns at tt against the 0.6 ns of the loop budget, and the comparator takes 0.40
+  to 0.56 ns extracted against its 0.3 ns share. Both stand with their best figures and the attempts
+  recorded in the design failures.
+- The loop is ready 49.7 ns after the pd edge at slow_hot, against 50 ns. The comparator's kick
+  canceller steps its reference when it wakes, and the threshold then settles with a time constant
+  near 7 ns.
+- The threshold v_trip - rep_e rises by about 5 mV (0.3 dB) in the first envelope period of a burst
+  at slow_cold. The bias cell's ladder current holds, so the cause lies on the detector and
+  comparator side of the taps.
+- The comparator lets cmp go high while vdd passes 0.87 to 0.90 V on a slow supply ramp at
+  slow_cold.
 - The test mode, the sequencer with its benches and flow, the Verilog-A model, the datasheet and the
   model and logic faults are not built.
 

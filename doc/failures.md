@@ -595,4 +595,5 @@ mirror gate and its outputs) showed the tail mirror's 1.7 pF of gates rising thr
 switch while Xmtail still fed the tail pull-down, and, once that switch was 4 um and the
 comparator's sink pull-down 4 um as well, the bias cell's mirror gate still 0.22 V short of vdd
 5 ns after the edge with iref_pa at 0.59 V; the current then read 105.5 uA. The bias cell's
-mirror-gate pull-up is now 16 um (4 um).
+mirror-gate pull-up is now 16 um (4 um), and the burst bench at slow_hot then draws 85.3 uA
+(57.0 uA from vcc, 28.3 uA from vdd) 7 ns after power-down, with no error.
