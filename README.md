@@ -48,90 +48,110 @@ Magic's finger-by-finger netlist, which `signoff/comp.toml` keeps judging (see t
 
 ## Results
 
-Every figure below comes from the CI run of commit 680dc4f (`.ci/run` on a clean clone with an
-empty HOME and CI=true, 35 minutes on 8 cores), except the two startup rows. That run stopped the
-startup deck at slow_hot and fast_hot with a time step too small, so the deck's step was changed
-(see the design failures). The startup figures come from the CI run of ab449ee, which carries the
-changed deck and gave every other figure unchanged; it ended with exit 0 in 40 minutes. The VGA is simulated from its extracted layout; every other block is its schematic,
-with estimated wire loads and junction areas. No figure comes from the model, which is not built
-yet. Rows marked project are the project's own, from the design reviews.
+Every figure below comes from the CI run of commit 69cb18b (`.ci/run` on a clean clone with an
+empty HOME and CI=true, which ended with exit 0 in 33 minutes on 8 cores), except where a row
+names another run. The core is simulated from its extracted layout (the detector and comparator
+through `make pex`), every other block from its schematic with estimated wire loads and junction
+areas. No figure comes from the model, which is not built yet. Rows marked project are the
+project's own, from the design reviews.
 
 | Row | Bench and figure | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
 | gain | sparam.gain_db, default bias | at least 9 dB | 27.4 | 23.8 | 21.6 | 30.5 |
 | stability_k | sparam.k_min, both states, -20 and 85 C | at least 1 | 19.9 | 48.8 | 48.8 | 8.66 |
-| stability_b1 | sparam.b1_min, both states, -20 and 85 C | at least 0 | 0.00537 | 0.00608 | 0.00608 | 0.0046 |
-| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 7.18 | 6.19 | 5.61 | 6.62 |
-| pae | p1db.pae_pct (stretch, tt) | at least 10% | 13.1 |  |  |  |
-| imd3_improvement | twotone.imd3_improvement_db (tt) | at least 6 dB | 8.26 |  |  |  |
+| stability_b1 | sparam.b1_min, both states, -20 and 85 C | at least 0 | 0.00444 | 0.00515 | 0.00515 | 0.00375 |
+| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 7.22 | 6.26 | 5.66 | 6.66 |
+| pae | p1db.pae_pct (stretch, tt) | at least 10% | 12.4 |  |  |  |
+| imd3_improvement | twotone.imd3_improvement_db (tt) | at least 6 dB | 9.63 |  |  |  |
 | function_typical | twotone.follow_errors (tt) | 0 | 0 |  |  |  |
 | function | burst.errors | 0 | 0 | 0 | 0 | 0 |
-| wake | wake.wake_ns | at most 50 ns | 9.74 | 15.0 | 13.2 | 6.92 |
-| trip | trip.trip_dbm | -2 to +2 dBm | 0.0337 | 0.664 | -0.315 | -0.431 |
-| trip_mismatch | trip.trip_dbm, 16 samples at tt | -2 to +2 dBm | -0.289 to 0.602 |  |  |  |
-| pq | power.pq_mw (tt) | at most 55 mW | 35.5 |  |  |  |
-| ipd | power.ipd_ua, tclk at 50 MHz (fast_hot) | at most 20 uA |  |  |  | 4.18 |
-| hysteresis | trip.hysteresis_db (project) | at least 0.5 dB | 1.6 | 2.08 | 1.84 | 1.42 |
-| hysteresis_mismatch | trip.hysteresis_db, 16 samples at tt (project) | at least 0.5 dB | 1.52 to 1.69 |  |  |  |
-| wake_end_gain | wake.gain_end_error_db (project) | at most 1 dB | 0.205 | 0.27 | 0.257 | 0.136 |
-| loop_ready | ready.ready_ns (project) | at most 50 ns | 24.5 | 30.6 | 40.0 | 25.1 |
-| loop_lag | twotone.loop_lag_ns (project, tt) | at most 0.6 ns | **1.06** |  |  |  |
-| imd3_margin | twotone.imd3_improvement_db (project stretch, tt) | at least 7.5 dB | 8.26 |  |  |  |
-| gain_mismatch | sparam.gain_db, 16 samples at tt (project) | at least 9 dB | 26.1 to 28.5 |  |  |  |
-| gain_step_spread | sigma of sparam.gain_step_db, 16 samples (project stretch) | at most 0.05 dB | 0.0142 |  |  |  |
-| phase_step_spread | sigma of sparam.phase_step_deg, 16 samples (project stretch) | at most 0.3 deg | 0.104 |  |  |  |
-| startup | startup.settle_ns | at most 1000 ns | 0.598 | 11.4 | 12.4 | 0.144 |
+| wake | wake.wake_ns | at most 50 ns | 8.78 | 13.6 | 11.9 | 6.17 |
+| trip | trip.trip_dbm | -2 to +2 dBm | -0.0641 | 0.401 | -0.27 | -0.348 |
+| trip_mismatch | trip.trip_dbm, 16 samples at tt | -2 to +2 dBm | -0.53 to 0.549 |  |  |  |
+| pq | power.pq_mw (tt) | at most 55 mW | 38.2 |  |  |  |
+| ipd | power.ipd_ua, tclk at 50 MHz (fast_hot) | at most 20 uA |  |  |  | 5.45 |
+| hysteresis | trip.hysteresis_db (project) | at least 0.5 dB | 1.14 | 1.62 | 1.44 | 1.04 |
+| hysteresis_mismatch | trip.hysteresis_db, 16 samples at tt (project) | at least 0.5 dB | 1.07 to 1.21 |  |  |  |
+| wake_end_gain | wake.gain_end_error_db (project) | at most 1 dB | 0.204 | 0.271 | 0.258 | 0.135 |
+| loop_ready | ready.ready_ns (project) | at most 50 ns | 39.6 | 38.3 | 49.7 | 36.3 |
+| loop_lag | twotone.loop_lag_ns (project, tt) | at most 0.6 ns | **0.7** |  |  |  |
+| imd3_margin | twotone.imd3_improvement_db (project stretch, tt) | at least 7.5 dB | 9.63 |  |  |  |
+| gain_mismatch | sparam.gain_db, 16 samples at tt (project) | at least 9 dB | 25.6 to 27.9 |  |  |  |
+| gain_step_spread | sigma of sparam.gain_step_db, 16 samples (project stretch) | at most 0.05 dB | 0.0112 |  |  |  |
+| phase_step_spread | sigma of sparam.phase_step_deg, 16 samples (project stretch) | at most 0.3 deg | 0.0773 |  |  |  |
+| startup | startup.settle_ns | at most 1000 ns | 2.08 | 10.1 | 10.9 | 0.144 |
 | startup_slow_ramp | startup.settle_slow_ramp_ns (project) | at most 1000 ns | 0 | 0 | 0 | 0 |
 | bias_core_margin | bias_loop.phase_margin_deg (project) | at least 45 deg | 86.7 | 86.9 | 87.2 | 85.7 |
-| bias_ladder_margin | bias_loop.vbe_phase_margin_deg (project) | at least 45 deg | 63.4 | 74.9 | 68.9 | 51.9 |
+| bias_ladder_margin | bias_loop.vbe_phase_margin_deg (project) | at least 45 deg | 64.9 | 75.7 | 70.1 | 54.6 |
 | domain_mos | domain.mos_above_vdd_mv (project) | at most 0 mV | 0 | 0 | 0 | 0 |
 | domain_vce | domain.hbt_vce_max_v (project) | at most 1.6 V | 1.5 | 1.45 | 1.45 | 1.55 |
 | domain_vcb | domain.hbt_vcb_max_v (project) | at most 5.1 V | 1.5 | 1.45 | 1.45 | 1.55 |
 
-The bold figure misses its limit and stands in `signoff/pending`. The rows of the test mode, the
+The bold figures miss their limits and stand in `signoff/pending`. The rows of the test mode, the
 sequencer and the model have no figure yet, because those parts are not built.
 
-The drawn blocks, from their own configurations in the same run (extracted netlists):
+The drawn blocks, from their own configurations in the same run (the VGA and the comparator on
+Magic's netlists, the detector on its reduced netlist):
 
 | Block | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Area | Wiring |
 |---|---|---|---|---|---|---|---|---|
-| vga | step.gain_step_db | 0.3 to 0.7 dB | 0.443 | 0.480 | 0.477 | 0.427 | 6115 um2 | 72 fF |
-| det | law.det_0dbm_mv | 80 to 120 mV | 90.4 | 94.5 | 84.6 | 85.3 | 35408 um2 | 1947 fF |
-| comp | delay.delay_ns | at most 0.3 ns | **0.71** | **0.91** | **0.81** | **0.68** | 9750 um2 | 723 fF |
+| vga | step.gain_step_db | 0.3 to 0.7 dB | 0.435 | 0.469 | 0.463 | 0.418 | 6115 um2 | 70 fF |
+| det | law.det_0dbm_mv | 80 to 120 mV | 101.4 | 105.3 | 94.8 | 96.4 | 36647 um2 | 2196 fF |
+| comp | delay.delay_ns | at most 0.3 ns | **0.42** | **0.56** | **0.56** | **0.40** | 13997 um2 | 974 fF |
 
-Other figures at tt, from the same run:
+Other figures at tt, from the same run unless named:
 
 | Figure | Value | Bench |
 |---|---|---|
-| S21 at 28 GHz, maximum bias / gain step / phase step | 27.87 dB / 0.437 dB / 1.64 degrees (lead) | sparam |
-| S11 / S22 at 28 GHz, default bias | -23.8 dB / -4.0 dB | sparam |
+| S21 at 28 GHz, maximum bias / gain step / phase step | 27.86 dB / 0.473 dB / 1.59 degrees (lead) | sparam |
+| S11 / S22 at 28 GHz, default bias | -23.9 dB / -4.0 dB | sparam |
 | Loss of match_in / match_mid / match_out | 5.79 / 0.96 / 0.40 dB | sparam |
-| Impedance at the PA collector | 33.2 + j27.3 ohm (55.6 ohm in parallel form) | sparam |
-| Output P1dB with the bias frozen at default | 6.50 dBm | p1db |
-| Peak Vce at P1dB: VGA bottom / top, PA bottom / top | 0.71 / 0.83 / 0.72 / 1.55 V | p1db |
-| Peak Vce 3 dB beyond P1dB, PA top, tt / fast_hot | 1.72 / 1.70 V (the model's vce_max is 1.6 V) | p1db |
-| IMD3, frozen / adaptive, worse sideband | -36.4 / -44.7 dBc | twotone |
-| Output tones, adaptive run | -1.03 / -0.98 dBm | twotone |
-| Release / hysteresis | -1.57 dBm / 1.61 dB | trip |
-| Supply currents, vcc / vdd | 20.4 / 4.13 mA | power |
-| Power-down current with tclk at 50 MHz, test_en low / high | 0.76 / 0.72 uA | power |
-| Start-up: 100 ns ramp / 1 ms ramp / pd released after the ramp | 0.6 / 0 / 19 ns | startup |
+| Impedance at the PA collector | 33.3 + j27.2 ohm (55.5 ohm in parallel form) | sparam |
+| Output P1dB, adaptive / frozen bias (make compression at 465c881) | 7.16 / 6.50 dBm | compression |
+| Peak Vce at P1dB: VGA bottom / top, PA bottom / top | 0.71 / 0.83 / 0.73 / 1.55 V | p1db |
+| Peak Vce 3 dB beyond P1dB, PA top, tt / fast_hot | 1.72 / 1.71 V (the model's vce_max is 1.6 V) | p1db |
+| IMD3, frozen / adaptive, worse sideband | -36.4 / -46.0 dBc | twotone |
+| Output tones, adaptive run | -1.02 / -0.98 dBm | twotone |
+| Release / hysteresis | -1.20 dBm / 1.14 dB | trip |
+| Supply currents, vcc / vdd | 20.4 / 6.39 mA | power |
+| Power-down current at fast_hot with tclk at 50 MHz, test_en low / high | 5.45 / 5.28 uA | power |
+| Start-up: 100 ns ramp / 1 ms ramp / pd released after the ramp | 2.1 / 0 / 18.3 ns | startup |
 
 The trip, wake and burst decks take a largest step of 2 ps. At tt against 1 ps, this moved the trip
 from 0.26 to 0.18 dBm and the wake from 9.88 to 10.06 ns, left the burst without errors, and took
 about 55% of the CPU time (runs of the first circuit with the wide trip ramp). The transient itself
 loses about 0.2 dB of 28 GHz amplitude at 2 ps, which makes the wake row slightly pessimistic.
 
-In that CI run, the wall time of each run of a whole-circuit bench at tt, one
-core each with eight runs sharing the machine, was: domain 3 s, bias_loop 17 s, sparam 29 s, ready 29 s, power 37 s,
-trip 296 s (each of its 16 mismatch samples about the same), wake 346 s, burst 429 s, startup
-441 s, twotone 720 s and p1db 946 s. The p1db and burst runs at the other corners take up to 1.15
-and 1.25 times as long. A whole-circuit 28 GHz transient costs about 6 to 9 ms of CPU a simulated
-picosecond with a 1 ps largest step.
+## CPU time
 
-The plots in `doc/plots/` are drawn by `make plots` (`kalvar_meas/plots.py`) from tt runs of the
-benches; the committed S-parameter, compression and two-tone plots come from the CI run named
-above, and the layout pictures from the layout scripts of this commit.
+The wall time of each run in that CI run, one ngspice run a core with eight sharing the machine,
+stands for its CPU time. Summed over each bench's runs:
+
+| Bench | Runs | Seconds in all | Longest run (s) |
+|---|---|---|---|
+| trip | 20 | 5514 | 324 |
+| burst | 4 | 2470 | 663 |
+| p1db | 4 | 1895 | 484 |
+| wake | 4 | 1425 | 368 |
+| startup | 4 | 780 | 233 |
+| twotone | 1 | 757 | 757 |
+| sparam | 28 | 417 | 40 |
+| ready | 4 | 201 | 55 |
+| bias_loop | 4 | 121 | 39 |
+| power | 2 | 109 | 56 |
+| domain | 4 | 22 | 6 |
+| all | 79 | 13710 | |
+
+The whole `signoff run` of signoff/kalvar.toml took 1865 seconds of wall time, and the block
+configurations ran alongside it. A whole-circuit 28 GHz transient costs about 6 to 9 ms of CPU a
+simulated picosecond with a 1 ps largest step on the schematic core; the extracted detector and
+comparator add about 40% after `make pex` (about 125% without it).
+
+The plots in `doc/plots/` are drawn by `make plots` (`kalvar_meas/plots.py`) and `make
+layout-plots` (`kalvar_meas/layout_plots.py`). The S-parameter and two-tone plots come from the CI
+run named above, the compression plot from `make compression` at commit 465c881 (adaptive and
+frozen bias on the extracted core, before the glue's NOR and the power-down fixes, which change
+neither bias state), and the layout pictures from the layout scripts of this commit.
 
 ![S-parameters](doc/plots/sparameters.png)
 ![Compression](doc/plots/compression.png)
@@ -145,7 +165,7 @@ above, and the layout pictures from the layout scripts of this commit.
 Everything that is not met or not built stands in `signoff/pending`, which `make check` prints.
 The main ones are:
 
-- The loop lag is LAG ns at tt against the 0.6 ns of the loop budget, and the comparator takes 0.40
+- The loop lag is 0.70 ns at tt against the 0.6 ns of the loop budget, and the comparator takes 0.40
   to 0.56 ns extracted against its 0.3 ns share. Both stand with their best figures and the attempts
   recorded in the design failures.
 - The loop is ready 49.7 ns after the pd edge at slow_hot, against 50 ns. The comparator's kick
