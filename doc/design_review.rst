@@ -238,7 +238,7 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
      - The tap capacitors are 0.3 pF and return to rep_e, so the taps ride up with the replica,
        and the pd edge kicks the detector's base reference up through its bypass capacitor before
        the bias current arrives. With the drawn detector and comparator the threshold settles in
-       about 38 to 50 ns of the pd edge; the rebuilt comparator's kick canceller costs most of the
+       36 to 50 ns of the pd edge (CI run of 69cb18b); the rebuilt comparator's kick canceller costs most of the
        margin at slow_hot (see the design failures).
      - ``ready`` at every corner (``loop_ready``)
    * - C9
