@@ -99,11 +99,11 @@ crossed:
 	wait; \
 	for bench in $(CROSSED_BENCHES); do cat build/crossed/$$bench.log; done
 
-# datasheet plots from the tt runs, committed under doc/plots
 # compression with adaptive and frozen bias at tt, for the datasheet, outside CI
 compression: layout pex
 	signoff sim benches/datasheet.toml compression --corner tt --samples 0
 
+# datasheet plots from the tt runs, committed under doc/plots
 plots:
 	$(PYTHON) -m kalvar_meas.plots build/signoff doc/plots
 

@@ -42,11 +42,11 @@ xr_feed iref_vga vga_bias vss rsil w=2u l=4u   ; 18 ohm, keeps the pin under vdd
 xd_main vga_bias vga_bias vss vss npn13G2 Nx=1   ; 0.36 to 0.39 mA, bottom device density
 
 * Divert part of the reference while bias_hi is low
-* bias_hi drives the share resistor from the glue inverter. Raising it reverse-biases xd_share
+* bias_hi drives the share resistor from the glue's NOR gate. Raising it reverse-biases xd_share
 * at once, where an open switch below the resistor let its emitter float up on a dying current
 * and stretched the step to 0.25 ns.
 xd_share vga_bias vga_bias eshare vss npn13G2 Nx=1   ; small share, mirror ratio near 1.06
-xr_share eshare bias_hi vss rppd w=1u l={(rshare-70)/260*1e-6}   ; 9.7 um, sets the share with the inverter's NMOS
+xr_share eshare bias_hi vss rppd w=1u l={(rshare-70)/260*1e-6}   ; 9.7 um, sets the share with the gate's NMOS
 
 * Bypass the mirror node and clamp it in power-down
 xc_bias vga_bias vss cap_cmim w={sqrt(cbyp/1.5e-15)*1e-6} l={sqrt(cbyp/1.5e-15)*1e-6}   ; grounds the shunt coil, retuned with it

@@ -35,7 +35,7 @@ rcmp_src cmp_src cmp 100
 vadapt adapt_src 0 dc {vdd}
 radapt adapt_src adapt_en 100
 xbias_lo bias_lo cmp adapt_en vdd 0 sg13g2_nand2_2
-xbias_hi bias_hi bias_lo vdd 0 sg13g2_inv_1
+xbias_hi bias_hi pd_int bias_lo vdd 0 sg13g2_nor2_2
 xw_bias_lo bias_lo 0 cparasitic c=10f
 
 .control

@@ -49,9 +49,11 @@ Xload_cmp iref_cmp 0 0 rppd w=1u l=46u
 Vbias_lo bias_lo_drive 0 {bias_lo_level}
 Rbias_lo bias_lo_drive bias_lo 200
 
-* bias_hi through the glue's inverter, drawn as its two devices
-XNhi bias_hi bias_lo 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XPhi bias_hi bias_lo vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
+* bias_hi through the glue's NOR with pd_int, drawn as its devices
+XNhi0 bias_hi pd_int 0 0 sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
+XNhi1 bias_hi bias_lo 0 0 sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
+XPhi0 hi_mid pd_int vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u
+XPhi1 bias_hi bias_lo hi_mid vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u
 Xw_biashi bias_hi 0 cparasitic c=8f
 
 .control

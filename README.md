@@ -91,11 +91,13 @@ The bold figures miss their limits and stand in `signoff/pending`. The rows of t
 sequencer and the model have no figure yet, because those parts are not built.
 
 The drawn blocks, from their own configurations in the same run (the VGA and the comparator on
-Magic's netlists, the detector on its reduced netlist):
+Magic's netlists, the detector on its reduced netlist). The vga row comes from a later `signoff run
+signoff/vga.toml` outside CI, after its deck's stand-in for the glue gate was changed from the
+old inverter to the NOR that the glue now has (0.435 to 0.469 dB in the CI run with the inverter):
 
 | Block | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Area | Wiring |
 |---|---|---|---|---|---|---|---|---|
-| vga | step.gain_step_db | 0.3 to 0.7 dB | 0.435 | 0.469 | 0.463 | 0.418 | 6115 um2 | 70 fF |
+| vga | step.gain_step_db | 0.3 to 0.7 dB | 0.476 | 0.514 | 0.511 | 0.463 | 6115 um2 | 70 fF |
 | det | law.det_0dbm_mv | 80 to 120 mV | 101.4 | 105.3 | 94.8 | 96.4 | 36647 um2 | 2196 fF |
 | comp | delay.delay_ns | at most 0.3 ns | **0.42** | **0.56** | **0.56** | **0.40** | 13997 um2 | 974 fF |
 
