@@ -84,6 +84,12 @@ tens of picoseconds. The share resistor is 2.6 kohm for the inverter's higher on
 sparam bench gives a 0.429 dB step with 1.65 degrees of lead, and the two-tone bench a loop lag
 of 0.82 ns (1.06 ns before) and an IMD3 improvement of 8.94 dB (8.26 dB before).
 
+**VGA row judged with a stale glue gate.** When the glue's bias_hi became a NOR with pd_int, the
+VGA's own deck (benches/cells/vga_step.sp) and the block decks still drew it as the old inverter,
+whose weaker pull-down left less share current, so the vga configuration read a 0.418 to 0.469 dB
+step while the whole-circuit sparam bench read 0.473 dB at tt. The decks now draw the NOR's
+devices, and `signoff run signoff/vga.toml` gives 0.463 to 0.514 dB.
+
 **First VGA layout refused by DRC and LVS.** The kit's deck reported TopMetal1 narrower than
 1.64 um at the via stacks to the MIM top plates, a Via4 under a MIM bottom plate, and a notch
 between a TopMetal1 tab and a via pad. LVS did not see xr_share as a resistor, because Magic
