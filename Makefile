@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all tt test check layout pex compression layout-plots blocks crossed plots pending clean
+.PHONY: all tt test check layout pex compression layout-plots blocks crossed plots pending seq clean
 
 all: tt
 
@@ -113,6 +113,21 @@ layout-plots: layout
 
 pending:
 	@cat signoff/pending
+
+# sequencer library for d_cosim, built by Verilator through ngspice's vlnggen
+SEQ_SOURCES := rtl/kalvar_seq.sv rtl/kalvar_seq_cosim.sv
+SEQ_LIBRARY := build/seq/kalvar_seq_cosim.so
+seq: $(SEQ_LIBRARY)
+
+# vlnggen names its library after a .v source, so with .sv sources alone it writes .so,
+# which is renamed here
+$(SEQ_LIBRARY): $(SEQ_SOURCES)
+	@mkdir -p build/seq/vlnggen
+	@echo "== vlnggen $(SEQ_SOURCES)"
+	cd build/seq/vlnggen && rm -rf _obj_dir .so && \
+	    ngspice vlnggen -- --top-module kalvar_seq_cosim $(addprefix $(CURDIR)/,$(SEQ_SOURCES)) > vlnggen.log 2>&1 < /dev/null; \
+	    test -s .so || { cat vlnggen.log; exit 1; }
+	mv build/seq/vlnggen/.so $@
 
 clean:
 	rm -rf build
