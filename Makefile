@@ -116,3 +116,14 @@ pending:
 
 clean:
 	rm -rf build
+
+# envelope model for ngspice and the co-simulation
+.PHONY: model sweeps
+MODEL_SOURCE := model/kalvar_env.va
+MODEL_OSDI   := build/model/kalvar_env.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): $(MODEL_SOURCE)
+	@mkdir -p build/model
+	openvaf $< -o $@

@@ -1,0 +1,174 @@
+// Kalvar envelope model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2, sel3, cmp, bias_hi, v_det, mirror);
+    inout in_i, in_q, out_i, out_q;
+    inout adapt_en, force_en, sel0, sel1, sel2, sel3;
+    inout cmp, bias_hi, v_det, mirror;
+    electrical in_i, in_q, out_i, out_q;
+    electrical adapt_en, force_en, sel0, sel1, sel2, sel3;
+    electrical cmp, bias_hi, v_det, mirror;
+
+    // Each state is an RC equation on its own node, scaled by time_scale so that the
+    // node's conductance stays near one siemens for the simulator.
+    electrical hold, decision, share;
+
+    // chain at default bias
+    parameter real gain0_db = 15.0;
+    parameter real phase0_deg = 0.0;
+    parameter real asat0 = 0.9 from (0:inf);
+    parameter real knee0 = 2.0 from (0.2:inf);
+    parameter real expand0 = 0.0 from (-0.9:inf);
+    parameter real ampm0_deg = 0.0;
+    parameter real ampm_bend0 = 0.0 from [0:inf);
+
+    // chain at maximum bias
+    parameter real gain1_db = 15.5;
+    parameter real phase1_deg = 0.0;
+    parameter real asat1 = 0.9 from (0:inf);
+    parameter real knee1 = 2.0 from (0.2:inf);
+    parameter real expand1 = 0.0 from (-0.9:inf);
+    parameter real ampm1_deg = 0.0;
+    parameter real ampm_bend1 = 0.0 from [0:inf);
+
+    // detector law, v_det over rep_e against the output peak voltage
+    parameter real law0 = 0.0;
+    parameter real law1 = 0.2;
+    parameter real law2 = 0.0;
+    parameter real law3 = 0.0;
+    parameter real law_span = 1.2 from (0:inf);
+    parameter real tau_attack = 0.1e-9 from (0:inf);
+    parameter real tau_decay = 1.0e-9 from (0:inf);
+    parameter real det_width = 1e-3 from (0:inf);
+
+    // comparator, thresholds in volts of v_det over rep_e
+    parameter real v_rise = 0.0999;
+    parameter real v_fall = 0.0860;
+    parameter real tau_rise = 0.62e-9 from (0:inf);
+    parameter real tau_fall = 0.58e-9 from (0:inf);
+    parameter real comp_width = 0.3e-3 from (0:inf);
+
+    // VGA mirror, bias_hi edge to the gain step
+    parameter real tau_up = 0.099e-9 from (0:inf);
+    parameter real tau_down = 0.088e-9 from (0:inf);
+
+    // test taps, volts over rep_e
+    parameter real tap0 = 0.05683;
+    parameter real tap1 = 0.06174;
+    parameter real tap2 = 0.06694;
+    parameter real tap3 = 0.07248;
+    parameter real tap4 = 0.07841;
+    parameter real tap5 = 0.08476;
+    parameter real tap6 = 0.09156;
+    parameter real tap7 = 0.09885;
+    parameter real tap8 = 0.10662;
+    parameter real tap9 = 0.11477;
+    parameter real tap10 = 0.12377;
+    parameter real tap11 = 0.13321;
+    parameter real tap12 = 0.14327;
+    parameter real tap13 = 0.15397;
+    parameter real tap14 = 0.16536;
+    parameter real tap15 = 0.17747;
+
+    // ports
+    parameter real vdd = 1.2 from (0:inf);
+    parameter real logic_width = 0.03 from (0:inf);
+    parameter real r_out = 1.0 from (0:inf);
+    parameter real r_logic = 100.0 from (0:inf);
+    parameter real time_scale = 1e-9 from (0:inf);
+
+    real xi, xq, amp, u, g_mag, g_phase, gr0, gi0, gr1, gi1, gr, gi, yi, yq, out_amp;
+    real law, span, rate, v_sense, v_forced, v_used, threshold, goal, state_rate;
+    real adapt, forced, s0, s1, s2, s3, m0, m1, m2, m3, m4, m5, m6, m7, n0, n1, n2, n3, k0, k1;
+    real tripped, high;
+
+    analog begin
+        // logic inputs, smooth around half of vdd
+        adapt = 0.5 * (1 + tanh((V(adapt_en) - 0.5 * vdd) / logic_width));
+        forced = 0.5 * (1 + tanh((V(force_en) - 0.5 * vdd) / logic_width));
+        s0 = 0.5 * (1 + tanh((V(sel0) - 0.5 * vdd) / logic_width));
+        s1 = 0.5 * (1 + tanh((V(sel1) - 0.5 * vdd) / logic_width));
+        s2 = 0.5 * (1 + tanh((V(sel2) - 0.5 * vdd) / logic_width));
+        s3 = 0.5 * (1 + tanh((V(sel3) - 0.5 * vdd) / logic_width));
+
+        // complex gain at default bias
+        xi = V(in_i);
+        xq = V(in_q);
+        amp = sqrt(xi * xi + xq * xq + 1e-18);
+        u = pow(10, gain0_db / 20) * amp / asat0;
+        g_mag = pow(10, gain0_db / 20) * (1 + expand0 * u * u / (1 + u * u)) / pow(1 + pow(u, 2 * knee0), 0.5 / knee0);
+        g_phase = (phase0_deg + ampm0_deg * u * u / (1 + ampm_bend0 * u * u)) * `M_PI / 180;
+        gr0 = g_mag * cos(g_phase);
+        gi0 = g_mag * sin(g_phase);
+
+        // complex gain at maximum bias
+        u = pow(10, gain1_db / 20) * amp / asat1;
+        g_mag = pow(10, gain1_db / 20) * (1 + expand1 * u * u / (1 + u * u)) / pow(1 + pow(u, 2 * knee1), 0.5 / knee1);
+        g_phase = (phase1_deg + ampm1_deg * u * u / (1 + ampm_bend1 * u * u)) * `M_PI / 180;
+        gr1 = g_mag * cos(g_phase);
+        gi1 = g_mag * sin(g_phase);
+
+        // blend the two states by the mirror's own state
+        gr = (1 - V(share)) * gr0 + V(share) * gr1;
+        gi = (1 - V(share)) * gi0 + V(share) * gi1;
+        yi = xi * gr - xq * gi;
+        yq = xi * gi + xq * gr;
+        out_amp = sqrt(yi * yi + yq * yq + 1e-18);
+        I(out_i) <+ (V(out_i) - yi) / r_out;
+        I(out_q) <+ (V(out_q) - yq) / r_out;
+
+        // Extend the law along its slope beyond the fitted span, where the cubic would bend back.
+        span = law_span;
+        if (out_amp < span)
+            law = law0 + out_amp * (law1 + out_amp * (law2 + out_amp * law3));
+        else
+            law = law0 + span * (law1 + span * (law2 + span * law3))
+                  + (out_amp - span) * (law1 + span * (2 * law2 + 3 * span * law3));
+
+        // hold node, fast attack and slow decay
+        rate = 1 / tau_decay + (1 / tau_attack - 1 / tau_decay) * 0.5 * (1 + tanh((law - V(hold)) / det_width));
+        I(hold) <+ time_scale * ddt(V(hold)) + time_scale * rate * (V(hold) - law);
+
+        // select the test tap, sel0 the lowest bit as in the ladder's mux
+        m0 = tap0 + s0 * (tap1 - tap0);
+        m1 = tap2 + s0 * (tap3 - tap2);
+        m2 = tap4 + s0 * (tap5 - tap4);
+        m3 = tap6 + s0 * (tap7 - tap6);
+        m4 = tap8 + s0 * (tap9 - tap8);
+        m5 = tap10 + s0 * (tap11 - tap10);
+        m6 = tap12 + s0 * (tap13 - tap12);
+        m7 = tap14 + s0 * (tap15 - tap14);
+        n0 = m0 + s1 * (m1 - m0);
+        n1 = m2 + s1 * (m3 - m2);
+        n2 = m4 + s1 * (m5 - m4);
+        n3 = m6 + s1 * (m7 - m6);
+        k0 = n0 + s2 * (n1 - n0);
+        k1 = n2 + s2 * (n3 - n2);
+        v_forced = k0 + s3 * (k1 - k0);
+
+        // force_en replaces the detector by the tap
+        v_sense = V(hold);
+        v_used = v_sense + forced * (v_forced - v_sense);
+        I(v_det) <+ (V(v_det) - v_used) / r_logic;
+
+        // Move the threshold from the rise to the fall level as the decision sets. This
+        // positive feedback holds the state between the two levels.
+        threshold = v_rise - (v_rise - v_fall) * V(decision);
+        goal = 0.5 * (1 + tanh((v_used - threshold) / comp_width));
+        state_rate = 1 / tau_fall + (1 / tau_rise - 1 / tau_fall) * 0.5 * (1 + tanh((goal - V(decision)) / 0.05));
+        I(decision) <+ time_scale * ddt(V(decision)) + time_scale * state_rate * (V(decision) - goal);
+
+        // comparator output and the glue's AND gate
+        tripped = 0.5 * (1 + tanh((V(decision) - 0.5) / 0.05));
+        high = tripped * adapt;
+        I(cmp) <+ (V(cmp) - vdd * tripped) / r_logic;
+        I(bias_hi) <+ (V(bias_hi) - vdd * high) / r_logic;
+
+        // mirror node, bias_hi edge to the VGA current
+        rate = 1 / tau_down + (1 / tau_up - 1 / tau_down) * 0.5 * (1 + tanh((high - V(share)) / 0.05));
+        I(share) <+ time_scale * ddt(V(share)) + time_scale * rate * (V(share) - high);
+        I(mirror) <+ (V(mirror) - V(share)) / r_logic;
+    end
+endmodule
