@@ -603,3 +603,31 @@ comparator's sink pull-down 4 um as well, the bias cell's mirror gate still 0.22
 5 ns after the edge with iref_pa at 0.59 V; the current then read 105.5 uA. The bias cell's
 mirror-gate pull-up is now 16 um (4 um), and the burst bench at slow_hot then draws 85.3 uA
 (57.0 uA from vcc, 28.3 uA from vdd) 7 ns after power-down, with no error.
+
+## Sequencer
+
+**Forced taps kick the comparator past the trip tap.** The tapsteps bench at tt (the
+extracted detector and comparator of `make pex`, the bias cell's schematic, with the select
+bits stepped together through 200 ohm every 120 ns, taps 3 to 10 and back) reads a trip at
+tap 6 and a release at tap 5, so the sequencer would clear its pass bit on a healthy die. The
+probe shows v_det - rep_e overshooting to 117.8 mV as the select code steps from 5 to 6,
+against a trip tap of 102.7 mV. cmp trips, and it stays high through tap 6 because tap 6
+(91.6 mV) lies above the release tap (88.1 mV). Every step in which one select bit falls as
+another rises overshoots (peaks of 111 to 152 mV at taps 4, 6, 8 and 10), the steps of sel0
+alone undershoot by about 30 mV, and the trip and release taps themselves move by up to 25 mV
+at each step and settle within about 60 ns. The charge of the test multiplexer's switches is
+the likely cause, but the detector has not been probed inside. The fix is open. The seqcosim
+bench can't show this, because the model's test path switches its taps cleanly, so only a
+transistor-level test-mode run will.
+
+**Rising threshold almost on tap 7.** The seqcosim bench at tt (same netlists) fits the rising
+threshold at 99.25 mV over rep_e, only 0.41 mV above tap 7 (98.85 mV) of a 7.8 mV step, and
+the falling threshold at 86.32 mV, 1.55 mV above tap 5. The model then trips at tap 7, because
+its smoothed decision lowers its own threshold as it starts to move, and this runs away within
+about 1 mV of v_rise. The transistor thresholds call for tap 8, so the bench accepts either tap
+wherever a threshold lies within a tenth of a tap step of a tap voltage. The word read 1 1 0111
+1 0101 1 1 and passes, with trip less release of 2 taps.
+
+**Unknown outputs reported by Icarus.** The first seqsim run failed its reset test with 120
+unknown samples, although every output printed as 0 or 1. Icarus 13 returns 1 for `$isunknown`
+of a concatenation of known signals, so the testbench tests each output on its own.
