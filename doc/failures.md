@@ -614,8 +614,8 @@ probe shows v_det - rep_e overshooting to 117.8 mV as the select code steps from
 against a trip tap of 102.7 mV. cmp trips, and it stays high through tap 6 because tap 6
 (91.6 mV) lies above the release tap (88.1 mV). Every step in which one select bit falls as
 another rises overshoots (peaks of 111 to 152 mV at taps 4, 6, 8 and 10), the steps of sel0
-alone undershoot by about 30 mV, and the trip and release taps themselves move by up to 25 mV
-at each step and settle within about 60 ns. The charge of the test multiplexer's switches is
+alone undershoot the new tap by about 30 mV, and the trip tap itself moves by up to 25 mV at
+each step. The charge of the test multiplexer's switches is
 the likely cause, but the detector has not been probed inside. The fix is open. The seqcosim
 bench can't show this, because the model's test path switches its taps cleanly, so only a
 transistor-level test-mode run will.
