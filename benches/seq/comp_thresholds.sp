@@ -7,11 +7,11 @@ Kalvar test path: comparator thresholds on the ladder taps
 .options method=gear reltol=1e-4
 .param v_release_abs=0.29 v_trip_abs=0.31
 
-* blocks with the comparator's input on its own ramp
+* give the comparator's input its own ramp
 Xblocks vcc vdd 0 pd_int pdb_int force_en sel sel sel sel comp_in v_det cmp seq_blocks
 Xw_in comp_in 0 cparasitic c=6f
 
-* supplies, power-down released
+* power up, pd low
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Vpd pd_drive 0 0
@@ -19,7 +19,7 @@ Rpd pd_drive pd_int 200
 Vpdb pdb_drive 0 {vdd}
 Rpdb pdb_drive pdb_int 200
 
-* test path idle
+* leave the test path idle
 Vforce force_en 0 0
 Vsel sel 0 0
 

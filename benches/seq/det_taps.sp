@@ -6,10 +6,10 @@ Kalvar test path: forced ladder taps at their operating points
 
 .options method=gear reltol=1e-4
 
-* blocks in test mode, the comparator on the forced v_det
+* tie the comparator to the forced v_det
 Xblocks vcc vdd 0 pd_int pdb_int force_en sel0 sel1 sel2 sel3 v_det v_det cmp seq_blocks
 
-* supplies, power-down released
+* power up, pd low
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Vpd pd_drive 0 0
@@ -17,7 +17,7 @@ Rpd pd_drive pd_int 200
 Vpdb pdb_drive 0 {vdd}
 Rpdb pdb_drive pdb_int 200
 
-* sequencer outputs through their drivers, force_en high
+* drive the sequencer's outputs through their drivers, force_en high
 Vforce force_drive 0 {vdd}
 Rforce force_drive force_en 200
 Vsel0 sel0_drive 0 0

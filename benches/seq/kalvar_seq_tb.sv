@@ -33,7 +33,7 @@ module kalvar_seq_tb;
     .force_en, .tap_sel, .cmp, .bias_hi
   );
 
-  // free-running tester clock at 50 MHz
+  // run the tester clock at 50 MHz
   always #(ClockPeriod / 2) tclk = ~tclk;
 
   // gate the clock as the glue does, enable latched while tclk is low
@@ -51,7 +51,7 @@ module kalvar_seq_tb;
     end
   end
 
-  // expected word from the comparator's thresholds, by the sequencer's rules
+  // work out the expected word from the thresholds, by the sequencer's rules
   function automatic logic [WordBits-1:0] expected_word(
       input real trip_dbm, input real release_dbm, input bit stuck_high,
       input bit adapt_en);
@@ -171,7 +171,7 @@ module kalvar_seq_tb;
     #1;
     watching = 1'b1;
 
-    // thresholds midway between taps, 0.5 dB of hysteresis below the trip
+    // place the thresholds midway between taps, 0.5 dB of hysteresis below the trip
     check_case("nominal trip 8 release 6", 0.0, -0.5, 1'b1);
     check_case("trip at tap 0", -4.0, -4.5, 1'b0);
     check_case("trip at tap 3", -2.5, -3.0, 1'b0);
@@ -184,17 +184,17 @@ module kalvar_seq_tb;
     check_case("no hysteresis", 0.0, 0.0, 1'b0);
     check_case("bias stuck at default", 0.0, -0.5, 1'b0, 2.0, 1'b0, 1'b0);
 
-    // offsets of a fraction of a 0.5 dB tap, with 1.0 dB of hysteresis
+    // offset the comparator by a fraction of a 0.5 dB tap, with 1.0 dB of hysteresis
     foreach (offsets[index]) begin
       check_case($sformatf("offset %+.2f tap, 1.0 dB", offsets[index]),
                  0.5 * offsets[index], 0.5 * offsets[index] - 1.0, 1'b1);
     end
 
-    // design hysteresis at the largest offsets
+    // keep the design's 0.5 dB at the largest offsets
     check_case("offset +0.45 tap, 0.5 dB", 0.225, -0.275, 1'b1);
     check_case("offset -0.45 tap, 0.5 dB", -0.225, -0.725, 1'b1);
 
-    // slow comparator, and enable dropped in mid-sweep
+    // slow the comparator, and drop enable in mid-sweep
     check_case("comparator delay 50 ns", 0.0, -0.5, 1'b1, 50.0);
     check_case("enable dropped at edge 100", 0.0, -0.5, 1'b1, 2.0, 1'b0, 1'b1, 100);
 

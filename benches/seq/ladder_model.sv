@@ -9,12 +9,12 @@ module kalvar_ladder_model (
   output logic       bias_hi
 );
 
-  // detector law near 0 dBm, v_det less rep_e
+  // scale the taps by the detector law near 0 dBm, v_det less rep_e
   real slope_mv_per_db = 12.0;
   real zero_dbm_mv = 100.0;
   real idle_mv = 0.0;
 
-  // comparator, set by the testbench for each case
+  // set the comparator from the testbench for each case
   real trip_mv = 100.0;
   real release_mv = 94.0;
   real delay_ns = 2.0;
@@ -45,7 +45,7 @@ module kalvar_ladder_model (
 
   initial cmp = 1'b0;
 
-  // glue gate, bias_hi = cmp AND adapt_en
+  // gate bias_hi as the glue does, cmp AND adapt_en
   assign #0.1 bias_hi = cmp & adapt_en;
 
 endmodule

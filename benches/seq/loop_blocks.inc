@@ -1,15 +1,15 @@
 * Kalvar detector, comparator and bias for the test path
-* The comparator's input (comp_in) is a port, so a deck can tie it to v_det or
-* drive it on its own. The bias outputs that feed the RF stages are loaded by
-* their reference diodes and bypass capacitors.
+
+* The comparator's input (comp_in) is a port of its own, so a deck can tie it to
+* v_det or drive it from a ramp.
 .subckt seq_blocks vcc vdd vss pd_int pdb_int force_en sel0 sel1 sel2 sel3 comp_in v_det cmp
 
-* blocks
+* join the blocks
 Xbias vcc vdd vss pd_int pdb_int iref_vga iref_pa iref_det iref_lad iref_cmp bias
 Xdet  rf_out v_det v_trip v_rel vcc vdd vss iref_det iref_lad pd_int force_en sel0 sel1 sel2 sel3 det
 Xcmp  comp_in v_trip v_rel cmp vdd vss iref_cmp pdb_int comp
 
-* rf_out terminated, no signal
+* terminate rf_out, no signal
 Rload rf_out vss 50
 
 * load the RF references like the VGA and output stage do
@@ -27,7 +27,7 @@ Xpa_cap iref_pa vss cap_cmim w=51.6u l=51.6u
 * load cmp as the glue does
 Xglue_load nand_y cmp vdd vdd vss sg13g2_nand2_2
 
-* wires between blocks
+* add the wires between blocks
 Xw_det  v_det    vss cparasitic c=6f
 Xw_trip v_trip   vss cparasitic c=4f
 Xw_rel  v_rel    vss cparasitic c=4f

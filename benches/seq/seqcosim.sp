@@ -2,7 +2,7 @@ Kalvar sequencer in Verilator against the envelope model
 
 .param vdd=@vdd@
 
-* tester clock at 50 MHz and test_en, through their drivers
+* drive tclk at 50 MHz and test_en through their drivers
 Vclock clock_drive 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 Rclock clock_drive tclk 200
 Cclock tclk 0 10f
@@ -10,7 +10,7 @@ Vtest test_drive 0 pwl(0 0 45n 0 45.2n {vdd})
 Rtest test_drive test_en 200
 Ctest test_en 0 10f
 
-* sequencer, bits most significant first on both sides
+* bridge the sequencer, bits most significant first on both sides
 Aseq_in [tclk test_en cmp bias_hi] [d_clk d_enable d_cmp d_bias] seq_adc
 Aseq [d_clk d_enable d_cmp d_bias] [d_force d_sel3 d_sel2 d_sel1 d_sel0 d_scan] seq_cosim
 Aseq_out [d_force d_sel3 d_sel2 d_sel1 d_sel0 d_scan] [force_en sel3 sel2 sel1 sel0 scan_out] seq_dac
@@ -18,7 +18,7 @@ Aseq_out [d_force d_sel3 d_sel2 d_sel1 d_sel0 d_scan] [force_en sel3 sel2 sel1 s
 .model seq_cosim d_cosim simulation="@library@" delay=10p
 .model seq_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* envelope model with no RF, adaptation on
+* run the envelope model with no RF, adaptation on
 Nenv in_i in_q out_i out_q adapt_en force_en sel0 sel1 sel2 sel3 cmp bias_hi v_det mirror kalvar_model
 .model kalvar_model kalvar_env vdd={vdd}
 + @parameters@

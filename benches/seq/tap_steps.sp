@@ -6,10 +6,10 @@ Kalvar test path: ladder taps stepped at the sequencer's pace
 
 .options method=gear reltol=1e-4
 
-* blocks in test mode, the comparator on the forced v_det
+* tie the comparator to the forced v_det
 Xblocks vcc vdd 0 pd_int pdb_int force_en sel0 sel1 sel2 sel3 v_det v_det cmp seq_blocks
 
-* supplies, power-down released at 20 ns
+* power up, pd released at 20 ns
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Vpd pd_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
@@ -17,7 +17,7 @@ Rpd pd_drive pd_int 200
 Vpdb pdb_drive 0 pwl(0 0 20n 0 20.1n {vdd})
 Rpdb pdb_drive pdb_int 200
 
-* sequencer outputs through their drivers, all select bits switching together
+* step the taps through the sequencer's drivers, all select bits together
 Vforce force_drive 0 pwl(0 0 80n 0 80.1n {vdd})
 Rforce force_drive force_en 200
 Vsel0 sel0_drive 0 @sel0@
