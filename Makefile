@@ -111,6 +111,15 @@ plots:
 layout-plots: layout
 	$(PYTHON) -m kalvar_meas.layout_plots build/layout doc/plots
 
+# sequencer through the kit's OpenROAD flow, then its layout picture
+SEQFLOW_GDS := build/seqflow/results/ihp-sg13g2/kalvar_seq/base/6_final.gds
+SEQFLOW_PNG := doc/plots/seq_layout.png
+
+.PHONY: seqflow
+seqflow:
+	$(PYTHON) flow/seqflow.py
+	$(PYTHON) flow/layout_picture.py $(SEQFLOW_GDS) $(SEQFLOW_PNG)
+
 pending:
 	@cat signoff/pending
 

@@ -22,8 +22,8 @@ export PLACE_DENSITY    = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Put the routing tracks on the cells' grid and ease the layer adjustment, which cuts
-# detailed routing time by about two thirds on this platform.
+# Put the routing tracks on the cells' grid and ease the layer adjustment, because with
+# the platform's own tracks global and detailed routing take four times the CPU time.
 export MAKE_TRACKS   = $(SEQUENCER_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(SEQUENCER_FLOW)/fastroute.tcl
 

@@ -603,3 +603,22 @@ comparator's sink pull-down 4 um as well, the bias cell's mirror gate still 0.22
 5 ns after the edge with iref_pa at 0.59 V; the current then read 105.5 uA. The bias cell's
 mirror-gate pull-up is now 16 um (4 um), and the burst bench at slow_hot then draws 85.3 uA
 (57.0 uA from vcc, 28.3 uA from vdd) 7 ns after power-down, with no error.
+
+## Sequencer flow
+
+**Hold repair tripled the timing buffers.** The first constraints gave the test clock one
+uncertainty of 0.2 ns for both setup and hold. The repair after clock tree synthesis then found
+52 endpoints short of hold at the fast corner and inserted 87 hold buffers, so the routed
+sequencer had 335 cells for its 54 flip-flops (flow/seqflow.py, slow and fast corners with the 5%
+derate, hold slack 0.091 ns on a removal check). The tester's jitter cannot shorten a check
+between two flops on the same edge, and the fast corner's short paths from the synchronisers and
+counters take little more than a clock-to-output delay of about 0.13 ns. Hold now takes 0.05 ns
+of uncertainty beside the derate. The same script then found 4 endpoints and inserted 4 buffers,
+and gave 252 cells, a setup slack of 8.72 ns, a hold slack of 0.117 ns and no violation.
+
+**Routing on the platform's own tracks took four times the CPU time.** With the platform's
+make_tracks.tcl and fastroute.tcl in place of the project's (tracks at 0.48 by 0.42 um and a layer
+adjustment of 0.3), global routing took 125 s of CPU and detailed routing 170 s, against 23 s and
+52 s, and the flow took 3 min 57 s against 2 min 3 s on two threads. Slack, violations and cell
+count stayed within 11 ps and 2 cells of the project's run, so the project's tracks were kept to
+hold the flow's share of a CI run down.
