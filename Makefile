@@ -1,7 +1,7 @@
 # Kalvar build and checks
 
 CONFIG   := signoff/kalvar.toml
-BENCHES  := sparam p1db twotone wake trip power burst startup
+BENCHES  := sparam p1db twotone wake trip power burst startup testmode
 BLOCKS   := $(wildcard benches/blocks/*.sp)
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 REDUCED  := build/pex/det.spice build/pex/comp.spice
@@ -14,7 +14,7 @@ CORNER   ?= tt
 all: tt
 
 # run the whole circuit at typical, bench by bench
-tt: layout pex
+tt: layout pex seq
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench (tt)"; \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
@@ -49,7 +49,7 @@ build/pex/%.spice: build/layout/%.gds layout/reduce_extracted.py signoff/%.toml
 	$(PYTHON) layout/reduce_extracted.py build/extracted/$*.spice $@ $(COUPLING_$*)
 
 # everything CI runs: the small block configurations run alongside the whole circuit
-check: test layout pex
+check: test layout pex seq model
 	@mkdir -p build/check
 	@small=""; \
 	for config in signoff/*.toml; do \
@@ -88,7 +88,7 @@ blocks:
 # shortest whole-circuit benches at the crossed corners, outside CI
 CROSSED_BENCHES := sparam ready power wake startup trip
 CROSSED_CORNERS := fast_cold fast_hot_low slow_cold_bcs fast_hot_wcs
-crossed:
+crossed: layout pex seq
 	@mkdir -p build/crossed
 	@for bench in $(CROSSED_BENCHES); do \
 	    ( for corner in $(CROSSED_CORNERS); do \
@@ -100,7 +100,7 @@ crossed:
 	for bench in $(CROSSED_BENCHES); do cat build/crossed/$$bench.log; done
 
 # compression with adaptive and frozen bias at tt, for the datasheet, outside CI
-compression: layout pex
+compression: layout pex seq
 	signoff sim benches/datasheet.toml compression --corner tt --samples 0
 
 # datasheet plots from the tt runs, committed under doc/plots

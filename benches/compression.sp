@@ -1,5 +1,6 @@
 Kalvar output compression, adaptive and frozen bias
 .include ../cells/kalvar.spice
+.model seq_logic d_cosim(simulation="$ROOT/build/seq/kalvar_seq_cosim.so" delay=10p)   ; the sequencer, built by make seq
 .include p1db_drive.inc
 .options klu
 

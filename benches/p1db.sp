@@ -1,5 +1,6 @@
 Kalvar output compression with adaptive bias
 .include ../cells/kalvar.spice
+.model seq_logic d_cosim(simulation="$ROOT/build/seq/kalvar_seq_cosim.so" delay=10p)   ; the sequencer, built by make seq
 .include p1db_drive.inc
 
 * Solve with KLU, which ran this deck 6 to 10% faster at tt with the same figures

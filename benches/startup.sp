@@ -1,5 +1,6 @@
 Kalvar bias start-up from a supply ramp
 .include ../cells/kalvar.spice
+.model seq_logic d_cosim(simulation="$ROOT/build/seq/kalvar_seq_cosim.so" delay=10p)   ; the sequencer, built by make seq
 
 * device under test
 Xdut rf_in rf_out vcc vdd 0 pd adapt_en test_en tclk scan_out kalvar

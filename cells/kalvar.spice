@@ -14,7 +14,9 @@ Xcmp  v_det v_trip v_rel cmp vdd vss iref_cmp pdb_int comp
 
 * bias and logic
 Xbias vcc vdd vss pd_int pdb_int iref_vga iref_pa iref_det iref_lad iref_cmp bias
-Xglue pd adapt_en test_en tclk cmp bias_hi bias_lo pd_int pdb_int gclk force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
+Xglue pd adapt_en test_en tclk cmp bias_hi bias_lo pd_int pdb_int gclk seq_enable
++ seq_force seq_sel0 seq_sel1 seq_sel2 seq_sel3 seq_scan force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
+Xseq gclk seq_enable cmp bias_hi seq_force seq_sel0 seq_sel1 seq_sel2 seq_sel3 seq_scan vdd vss seq
 
 * wires between blocks
 Xw_rfin   rf_in    vss cparasitic c=15f

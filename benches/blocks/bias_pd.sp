@@ -30,7 +30,7 @@ Vss vss 0 0
 * hold pd high through a driver resistance
 Rpd pd_pin vdd 100
 
-Xglue pd_pin vss vss vss vss bias_hi bias_lo pd_int pdb_int gclk force_en sel0 sel1 sel2 sel3 scan_out vdd_glue vss glue
+Xglue pd_pin vss vss vss vss bias_hi bias_lo pd_int pdb_int gclk seq_enable vss vss vss vss vss vss force_en sel0 sel1 sel2 sel3 scan_out vdd_glue vss glue
 Xbias vcc vdd vss pd_int pdb_int out_vga out_pa out_det out_lad out_cmp bias
 Xload out_vga out_pa out_det out_cmp out_lad vss consumers
 

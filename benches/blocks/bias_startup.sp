@@ -27,7 +27,7 @@ Vcc vcc 0 pwl(0 0 100n {vcc})
 Vss vss 0 0
 Rpd pd_pin vss 100
 
-Xglue pd_pin vss vss vss vss bias_hi bias_lo pd_int pdb_int gclk force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
+Xglue pd_pin vss vss vss vss bias_hi bias_lo pd_int pdb_int gclk seq_enable vss vss vss vss vss vss force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
 Xbias vcc vdd vss pd_int pdb_int out_vga out_pa out_det out_lad out_cmp bias
 
 * probe the load currents

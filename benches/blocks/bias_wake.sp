@@ -31,7 +31,7 @@ Vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 Rpd pd_source pd_pin 100
 
 * drive the power-down nets from the glue
-Xglue pd_pin vss vss vss vss bias_hi bias_lo pd_int pdb_int gclk force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
+Xglue pd_pin vss vss vss vss bias_hi bias_lo pd_int pdb_int gclk seq_enable vss vss vss vss vss vss force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
 
 * add the other switch gates
 Xpd_gate1 vss pd_int vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.7u pd=10.7u

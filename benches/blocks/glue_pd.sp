@@ -21,7 +21,7 @@ Rtest test_source test_en 100
 Rtclk tclk_source tclk 100
 Rcmp cmp vss 100
 
-Xglue pd adapt_en test_en tclk cmp bias_hi bias_lo pd_int pdb_int gclk force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
+Xglue pd adapt_en test_en tclk cmp bias_hi bias_lo pd_int pdb_int gclk seq_enable vss vss vss vss vss vss force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
 Xload_lo bias_lo vdd vss gate_load
 Xload_gclk gclk vdd vss gate_load
 

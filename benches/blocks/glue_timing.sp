@@ -40,7 +40,7 @@ Rtest test_source test_en 100
 Rtclk tclk_source tclk 100
 Rcmp cmp_source cmp 100
 
-Xglue pd adapt_en test_en tclk cmp bias_hi bias_lo pd_int pdb_int gclk force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
+Xglue pd adapt_en test_en tclk cmp bias_hi bias_lo pd_int pdb_int gclk seq_enable vss vss vss vss vss vss force_en sel0 sel1 sel2 sel3 scan_out vdd vss glue
 
 * load the outputs
 Xload_lo bias_lo vdd vss gate_load
