@@ -37,7 +37,7 @@ def main():
 
     print(f"scan word {word}")
     for line in errors:
-        print(f"error: {line}")
+        print(f"word check failed: {line}")
     report("trip_tap", word.trip_tap)
     report("release_tap", word.release_tap)
     report("bias_bit", word.bias_ok)
