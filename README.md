@@ -17,7 +17,7 @@ without an RF source.
                                                                  followers, rppd ladder,
  pd ---------->[bias]--> reference currents to vga, pa_out,      test multiplexer]
                          det, comp and the ladder
- test_en, tclk -->[glue: clock gate]   (test sequencer not built yet)
+ test_en, tclk -->[glue: clock gate]-->[seq: test sequencer]--> force_en, tap_sel to det; scan_out
             vdd 1.2 V (every MOS device, comparator, logic)
 ```
 
@@ -42,9 +42,9 @@ Magic's finger-by-finger netlist, which `signoff/comp.toml` keeps judging (see t
 | vss | ground | | common ground |
 | pd | vdd logic | input | high: power-down |
 | adapt_en | vdd logic | input | high: the comparator sets the VGA bias; low: bias frozen at default |
-| test_en | vdd logic | input | high: test mode (sequencer not built yet) |
+| test_en | vdd logic | input | high: test mode, the sequencer runs; low: sequencer held in reset |
 | tclk | vdd logic | input | test clock, gated inside unless test_en is high and pd low |
-| scan_out | vdd logic | output | pass word of the test mode; held low until the sequencer is built |
+| scan_out | vdd logic | output | pass word of the test mode, shifted out at a fixed count after test_en rises |
 
 ## Results
 
@@ -183,9 +183,10 @@ The main ones are:
 
 ## Commands
 
-You need ngspice, Magic, netgen, KLayout, GNU make, Python 3 with the packages of
-`requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-tool. Only a run whose last line is
+You need ngspice (with XSPICE and d_cosim), Magic, netgen, KLayout, GNU make, Icarus Verilog,
+Verilator, OpenVAF, Yosys and OpenROAD with the kit's OpenROAD flow under `$FLOW_HOME`, Python 3
+with the packages of `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
@@ -194,15 +195,20 @@ tool. Only a run whose last line is
 | `make` | draws the core, reduces its extractions, runs every whole-circuit bench at the typical corner through `signoff sim` and prints the results table |
 | `make layout` | draws vga, det and comp from their Magic scripts into `build/layout/`, with the EXTBlock layer added over each rppd |
 | `make pex` | extracts det and comp through `signoff extract` and merges each MOS's fingers into one device (on det also grounding couplings under 0.5 fF) into `build/pex/`, the netlists that the whole circuit simulates |
-| `make check` | runs the pytest cases, `make layout` and `make pex`, then `signoff run` on every configuration in `signoff/` (the block configurations alongside the whole circuit), then prints `signoff/pending` |
+| `make check` | runs the pytest cases, `make layout`, `make pex`, `make seq` and `make model`, then `signoff run` on every configuration in `signoff/` (the block configurations alongside the whole circuit), then prints `signoff/pending` |
 | `make blocks CORNER=slow_cold` | runs the block benches of `benches/blocks/` at one corner of `benches/blocks/corners/` (default tt), four locked and four crossed |
 | `make crossed` | runs the shortest whole-circuit benches at the four crossed corners of `benches/crossed.toml`, outside CI |
 | `make compression` | runs the compression deck with adaptive and frozen bias at tt (`benches/datasheet.toml`), outside CI |
 | `make plots` | draws the S-parameter, compression and two-tone plots of `doc/plots/` from the tt runs of `make` and `make compression` |
 | `make layout-plots` | renders the layouts of the drawn blocks into `doc/plots/` with KLayout |
+| `make seq` | builds the sequencer's co-simulation library for d_cosim with Verilator (ngspice's vlnggen) into `build/seq/`, which every whole-circuit deck loads |
+| `make model` | compiles the Verilog-A envelope model with OpenVAF into `build/model/` |
+| `make sweeps` | runs the model over output tone level in both bias modes at every corner, and over the gain step and the loop lag at tt, outside CI |
+| `make seqflow` | takes the sequencer through the kit's OpenROAD flow (the seqflow bench's script) and draws the routed block |
+| `make imd3-corners` | runs the transistor two-tone bench at every locked corner, outside CI |
 
-CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the PATH and
-calls `make check`.
+CI runs `.ci/run`, which installs the Python packages (and Icarus Verilog and Verilator from apt
+where they are missing), checks that the tools are on the PATH and calls `make check`.
 
 ## Layout of the repository
 
@@ -213,7 +219,11 @@ calls `make check`.
 | `benches/blocks/` | block benches with their real loads, run from a folder holding `benches/blocks/.spiceinit` and the corner file as `corner.inc` |
 | `benches/cells/` | the decks of the drawn blocks' own rows |
 | `layout/` | one Magic script a drawn block (vga, det, comp), placing the kit's devices, the EXTBlock step and the extraction reducer |
-| `kalvar_meas/` | measurement code run after each bench (two-tone spectrum, stability factors, compression, instants) and the plot scripts |
+| `rtl/` | the test sequencer in SystemVerilog and its view for d_cosim |
+| `flow/` | the sequencer's OpenROAD configuration, constraints and flow script |
+| `model/` | the Verilog-A envelope model |
+| `benches/seq/`, `benches/model/` | the sequencer's Icarus testbench and co-simulation, and the decks of the model bench |
+| `kalvar_meas/` | measurement code run after each bench (two-tone spectrum, stability factors, compression, instants, scan word), the model's fit, bench and sweeps, the datasheet tables and the plot scripts |
 | `tests/` | pytest cases of the measurement code and the extraction reducer; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the whole circuit and each drawn block), the copy of the locked limits and the pending list |
 | `doc/` | design review table and design failures |
