@@ -17,6 +17,7 @@ set lower {
     m Xme1n2  n 0.5 0.13 1 en0 force_b vss vss
     m Xme0n1  n 0.5 0.13 1 en0b sel0 vss vss
     m Xme0n2  n 0.5 0.13 1 en0b force_b vss vss
+    g
     m Xmpass  n 1 0.13 1 sink_gate force_b iref_det vss
     m Xmdiode n 20 1 5 iref_det iref_det vss vss
     m Xmsense n 20 1 5 v_det sink_gate vss vss
@@ -116,6 +117,7 @@ set upper {
     m Xme1p2  p 2 0.13 1 en0 force_b en0_mid vdd
     m Xme0p1  p 2 0.13 1 en0b_mid sel0 vdd vdd
     m Xme0p2  p 2 0.13 1 en0b force_b en0b_mid vdd
+    g
     m Xmsfeed p 1 0.13 1 vb_ref force_en sense_feed vdd
     m Xmrfeed p 1 0.13 1 vb_ref vss rep_feed vdd
     m Xmrefp  p 32 0.5 8 ref_p ref_p vdd vdd
@@ -363,6 +365,23 @@ proc place_cap {row x y0 up down flip name width length top bottom} {
     return [expr {$urx + $gap}]
 }
 
+# Leave a gap after the logic for the select and control risers alone, so that they
+# cross the row among logic devices and not beside a tap or mux node. The upper gap
+# starts past the lower one, because risers of both rows run through the middle channel.
+set corridor_slots 16
+set corridor_margin 2.0
+proc place_corridor {row x} {
+    global corridor_slots corridor_margin
+    foreach other [array names ::corridor] {
+        if {$other eq $row || $::corridor($other) eq {}} { continue }
+        set x [expr {max($x, [lindex $::corridor($other) end] + 1.5 - $corridor_margin)}]
+    }
+    for {set i 0} {$i < $corridor_slots} {incr i} {
+        lappend ::corridor($row) [expr {$x + $corridor_margin + $i * 0.6}]
+    }
+    return [expr {$x + 2 * $corridor_margin + ($corridor_slots - 1) * 0.6}]
+}
+
 # Place a row list from x, noting the gaps between devices; npn cells 0.6 um apart
 proc place_row {list row x y0 up down} {
     foreach item $list {
@@ -376,6 +395,7 @@ proc place_row {list row x y0 up down} {
             q { set x [place_npn $row $x $y0 $up $down {*}$args] }
             c { set x [place_cap $row $x $y0 $up $down 0 {*}$args] }
             C { set x [place_cap $row $x $y0 $up $down 1 {*}$args] }
+            g { set x [place_corridor $row $x] }
         }
     }
     return $x
@@ -384,7 +404,7 @@ proc split_list {flat} {
     set items {}
     set item {}
     foreach word $flat {
-        if {$word in {m r q c C} && [llength $item] > 0} { lappend items $item; set item {} }
+        if {$word in {m r q c C g} && [llength $item] > 0} { lappend items $item; set item {} }
         lappend item $word
     }
     if {[llength $item] > 0} { lappend items $item }
@@ -398,6 +418,7 @@ set terminals {}
 set pmos {}
 array set extent_row {lower {1e9 -1e9} upper {1e9 -1e9}}
 array set cells {lower {} upper {}}
+array set corridor {lower {} upper {}}
 set x [place_row [split_list $lower] lower 0 0 n_up n_down]
 set x [expr {$x + 1.0}]
 set x [place_res lower $x 0 n_up n_down Xdummy_left 4 $ladder_dummy vss vss]
@@ -460,6 +481,9 @@ proc row_slots {row} {
         set left [lindex $spans $i-1 1]
         set right [lindex $spans $i 0]
         if {$right - $left < 1.2} { continue }
+        set inside 0
+        foreach slot $::corridor($row) { if {$slot > $left && $slot < $right} { set inside 1 } }
+        if {$inside} { continue }
         set centre [expr {($left + $right) / 2.0}]
         lappend slots [expr {$centre - 0.3}] [expr {$centre + 0.3}]
     }
@@ -469,27 +493,50 @@ set lower_slots [row_slots lower]
 set upper_slots [row_slots upper]
 
 # Keep lower slots clear of the capacitor stubs that drop into the middle channel
+set digital {sel0 sel1 sel2 sel3 sel0b sel1b sel2b sel3b en0 en0b en0_mid en0b_mid
+    force_en force_b pd_b pd_int}
 set used {}
 foreach t $terminals {
     lassign $t row key net x y layer
-    if {$key eq "p_down" && $layer eq "metal5"} { lappend used $x }
+    if {$key eq "p_down" && $layer eq "metal5"} { lappend used [list $x analog] }
 }
 set spare [expr {max($lower_end, $upper_end) + 1.0}]
-proc take_slot {slots centre} {
+
+# Pick the free slot nearest a centre, for select and control nets in the corridor
+# first. No analog riser shares a gap with one of them.
+proc take_slot {slots corridor centre class} {
     global used spare
     set best {}
-    foreach slot $slots {
-        set free 1
-        foreach u $used { if {abs($u - $slot) < 0.6} { set free 0; break } }
-        if {!$free} { continue }
-        if {$best eq {} || abs($slot - $centre) < abs($best - $centre)} { set best $slot }
+    set choices [expr {$class eq "digital" ? [list $corridor $slots] : [list $slots]}]
+    foreach group $choices {
+        foreach slot $group {
+            set free 1
+            foreach u $used {
+                lassign $u x other
+                set reach [expr {$other eq $class ? 0.55 : 1.5}]
+                if {abs($x - $slot) < $reach} { set free 0; break }
+            }
+            if {!$free} { continue }
+            if {$best eq {} || abs($slot - $centre) < abs($best - $centre)} { set best $slot }
+        }
+        if {$best ne {}} { break }
     }
     if {$best eq {}} {
         set best $spare
         set spare [expr {$spare + 0.8}]
     }
-    lappend used $best
+    lappend used [list $best $class]
     return $best
+}
+proc class_of {net} {
+    expr {$net in $::digital ? "digital" : "analog"}
+}
+proc leftmost {net keys} {
+    set lows {}
+    foreach key $keys {
+        if {[dict exists $::extent $key,$net]} { lappend lows [lindex [dict get $::extent $key,$net] 0] }
+    }
+    return [tcl::mathfunc::min {*}$lows]
 }
 proc centre_of {net keys} {
     set sum 0.0
@@ -517,12 +564,16 @@ foreach net $nets {
         lappend below p_down
     }
     if {[llength $below] >= 2} {
-        set xa [take_slot $lower_slots [centre_of $net $below]]
+        set class [class_of $net]
+        set centre [expr {$class eq "digital" ? [leftmost $net $below] : [centre_of $net $below]}]
+        set xa [take_slot $lower_slots $corridor(lower) $centre $class]
         foreach key $below { widen $key $net $xa }
         lappend risers [list $net $xa $below]
     }
     if {"p_up" in $has && [llength $below] >= 1} {
-        set xb [take_slot $upper_slots [centre_of $net {p_down p_up}]]
+        set class [class_of $net]
+        set centre [expr {$class eq "digital" ? [leftmost $net {p_down p_up}] : [centre_of $net {p_down p_up}]}]
+        set xb [take_slot $upper_slots $corridor(upper) $centre $class]
         widen p_down $net $xb
         widen p_up $net $xb
         lappend risers [list $net $xb {p_down p_up}]
@@ -532,26 +583,21 @@ foreach net $nets {
 # Pack each channel's tracks, sharing a track between nets that do not overlap.
 # The base nets go first, next to the row, with the tracks either side left empty
 # along them, because their wiring divides the RF coupled into sense_b.
+# The select and control nets go last, beyond a vss track along the whole channel,
+# so that no step of theirs couples into the detector, ladder or mux nodes.
 set quiet {sense_b rep_b}
-proc pack {key} {
-    global extent track quiet
-    set first {}
-    set rest {}
-    dict for {k span} $extent {
-        lassign [split $k ,] channel net
-        if {$channel ne $key} { continue }
-        if {$net in $quiet} { lappend first [list $net {*}$span] } else { lappend rest [list $net {*}$span] }
-    }
-    set occupied {}
-    set count 0
-    foreach span [concat [lsort -index 0 $first] [lsort -real -index 1 $rest]] {
+set shield vss
+proc place_tracks {key spans start} {
+    global track quiet occupied
+    set count $start
+    foreach span $spans {
         lassign $span net lo hi
         set hi [expr {max($hi, $lo + 0.4)}]
         set margin [expr {$net in $quiet ? 3.0 : 0.6}]
         set lo [expr {$lo - $margin}]
         set hi [expr {$hi + $margin}]
         set neighbours [expr {$net in $quiet ? {-1 0 1} : {0}}]
-        for {set i 0} {1} {incr i} {
+        for {set i $start} {1} {incr i} {
             set free 1
             foreach d $neighbours {
                 set j [expr {$i + $d}]
@@ -571,6 +617,45 @@ proc pack {key} {
         set count [expr {max($count, $i + 1)}]
     }
     return $count
+}
+proc pack {key} {
+    global extent track quiet shield occupied
+    set first {}
+    set rest {}
+    set control {}
+    set left 1e9
+    set right -1e9
+    dict for {k span} $extent {
+        lassign [split $k ,] channel net
+        if {$channel ne $key} { continue }
+        set left [expr {min($left, [lindex $span 0])}]
+        set right [expr {max($right, [lindex $span 1])}]
+        if {$net in $quiet} {
+            lappend first [list $net {*}$span]
+        } elseif {[class_of $net] eq "digital"} {
+            lappend control [list $net {*}$span]
+        } elseif {$net ne $shield} {
+            lappend rest [list $net {*}$span]
+        }
+    }
+    set occupied {}
+    set shielded [expr {$control ne {} && [dict exists $extent $key,$shield]}]
+    if {!$shielded && [dict exists $extent $key,$shield]} {
+        lappend rest [list $shield {*}[dict get $extent $key,$shield]]
+    }
+    set analog [concat [lsort -index 0 $first] [lsort -real -index 1 $rest]]
+    if {!$shielded} {
+        return [place_tracks $key [concat $analog [lsort -real -index 1 $control]] 0]
+    }
+
+    # Run the shield past both ends of the channel, one track clear of a base net
+    set count [place_tracks $key $analog 0]
+    foreach net $quiet {
+        if {[dict exists $track $key,$net] && [dict get $track $key,$net] == $count - 1} { incr count }
+    }
+    dict set extent $key,$shield [list [expr {$left - 1.0}] [expr {$right + 1.0}]]
+    dict set track $key,$shield $count
+    return [place_tracks $key [lsort -real -index 1 $control] [expr {$count + 1}]]
 }
 set track [dict create]
 foreach key {n_down n_up p_down p_up} { set count($key) [pack $key] }
