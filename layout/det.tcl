@@ -4,6 +4,7 @@
 # Guarded devices sit among the narrow logic ones, which have no tie of their own.
 # MOS: m name type width length fingers drain gate source body
 # rppd: r name width length top bottom (series units are drawn as separate segments)
+# g: gap for the select and control risers
 set lower {
     m Xmdpd   n 1 0.13 1 iref_det pd_int vss vss
     m Xmfbn   n 0.5 0.13 1 force_b force_en vss vss
@@ -160,6 +161,10 @@ set upper {
 }
 set ports {rf_out v_det v_trip v_rel vcc vdd vss iref_det iref_lad pd_int force_en sel0 sel1 sel2 sel3}
 set labels {rep_e}
+
+# Select and control nets, kept apart from the detector, ladder and mux nodes
+set digital {sel0 sel1 sel2 sel3 sel0b sel1b sel2b sel3b en0 en0b en0_mid en0b_mid
+    force_en force_b pd_b pd_int}
 
 set gap 1.6
 set pitch_track 0.8
@@ -493,8 +498,6 @@ set lower_slots [row_slots lower]
 set upper_slots [row_slots upper]
 
 # Keep lower slots clear of the capacitor stubs that drop into the middle channel
-set digital {sel0 sel1 sel2 sel3 sel0b sel1b sel2b sel3b en0 en0b en0_mid en0b_mid
-    force_en force_b pd_b pd_int}
 set used {}
 foreach t $terminals {
     lassign $t row key net x y layer
@@ -552,7 +555,8 @@ proc centre_of {net keys} {
 }
 
 # Join the channels of each net: riser A in a lower gap joins the channels below the
-# upper row, riser B in an upper gap joins the middle channel to the one above
+# upper row, riser B in an upper gap joins the middle channel to the one above.
+# A select or control riser goes nearest the net's left end, next to the logic.
 set risers {}
 foreach net $nets {
     set has {}
