@@ -366,6 +366,7 @@ proc place_cap {row x y0 up down flip name width length top bottom} {
         terminal $row $top_key $top [expr {$cx + 1.0}] $yv metal5
     }
     bounds $row $llx $y0 $urx [expr {$flip ? $ury + 1.0 : $ury + 1.6}]
+    if {$top in $::digital || $bottom in $::digital} { lappend ::driven_plates $llx $urx }
     lappend ::instances($row) $name
     return [expr {$urx + $gap}]
 }
@@ -421,6 +422,7 @@ set previous {}
 set shapes {}
 set terminals {}
 set pmos {}
+set driven_plates {}
 array set extent_row {lower {1e9 -1e9} upper {1e9 -1e9}}
 array set cells {lower {} upper {}}
 array set corridor {lower {} upper {}}
@@ -497,12 +499,14 @@ proc row_slots {row} {
 set lower_slots [row_slots lower]
 set upper_slots [row_slots upper]
 
-# Keep lower slots clear of the capacitor stubs that drop into the middle channel
+# Keep lower slots clear of the capacitor stubs that drop into the middle channel, and
+# analog risers clear of a plate that a logic net drives
 set used {}
 foreach t $terminals {
     lassign $t row key net x y layer
     if {$key eq "p_down" && $layer eq "metal5"} { lappend used [list $x analog] }
 }
+foreach edge $driven_plates { lappend used [list $edge digital] }
 set spare [expr {max($lower_end, $upper_end) + 1.0}]
 
 # Pick the free slot nearest a centre, for select and control nets in the corridor
