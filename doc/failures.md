@@ -429,6 +429,63 @@ iref_lad. The extraction, whose wiring loads the taps and rep_e, is less affecte
 capacitor on rep_e and half on vss gave 31.2 ns at slow_cold and 44.9 ns at slow_hot on the
 extraction, so the whole capacitor stays on rep_e.
 
+**Select wiring kicked the forced detector.** On the first detector layout the tapsteps bench
+read a trip at tap 6 and a release at tap 5 at tt (see Sequencer), while the detector's
+schematic gives 8 and 5 (loop_testmode), so the cause was in the drawing. Magic's netlist of
+that layout carried 212 fF between the select and control nets (sel0 to sel3 and their inverted
+copies, en0, en0b, force_en, force_b, pd_b, pd_int) and the detector, replica, ladder and mux
+nets, with 43 pairs above 0.5 fF. The channel router had packed every net of a channel
+together, so select tracks ran on the next track to analog ones for tens of micrometres, and
+their risers shared gaps with tap and mux risers in the ladder array.
+
+Each channel now holds its analog tracks next to the row, then a vss track along the whole
+channel, then the select and control tracks. Their risers cross each row in a gap of their own
+after the logic devices, no analog riser shares a gap with one of them, and no analog riser
+runs beside the plates of Xcref, which pd_b drives. The block area fell from 39484 to
+38996 um2. No longer-channel select inverters were needed.
+
+| Pair | First layout (fF) | Now (fF) |
+|---|---|---|
+| force_b, iref_det | 23.6 | 0.15 |
+| sel3b, sink_gate | 15.9 | 0.08 |
+| sel3b, sense_feed | 12.3 | 0.01 |
+| en0b, v_det | 9.5 | 0.00 |
+| sel1b, vb_ref | 8.4 | 0.00 |
+| sel2b, rep_pull | 8.3 | 0.00 |
+| sel1b, rep_feed | 7.5 | 0.00 |
+| sel3b, rep_e | 5.2 | 0.00 |
+| sel0, rep_e | 3.4 | 0.00 |
+| pd_b, vb_ref | 5.1 | 1.43 |
+| all such pairs | 211.8 | 7.6 |
+
+These are from Magic's netlist (build/extracted/det.spice). The only pair left above 0.2 fF
+is pd_b to vb_ref, and it is the fringe between the plates of Xcref, which joins those two
+nets with 0.3 pF on purpose (Xctrip and Xcrel, the same size, show 2.6 and 2.3 fF the same
+way). The reduced netlist of `make pex` keeps no other coupling between these nets. The det
+configuration passes DRC and LVS and gives det_0dbm of 101.7 mV at tt (101.4 mV before),
+105.7 mV at slow_cold, 95.4 mV at slow_hot and 96.6 mV at fast_hot.
+
+The tapsteps bench on the new layout (extracted detector and comparator of `make pex`, bias
+schematic) gives these figures. Overshoot and undershoot are how far v_det - rep_e goes beyond
+both the old and the new tap at a step. The first step, from the resting detector, is left
+out. The movement of v_trip - rep_e is taken at steps where cmp holds.
+
+| Corner | Trip tap | Release tap | Overshoot (mV) | Undershoot (mV) | v_trip movement (mV) |
+|---|---|---|---|---|---|
+| tt | 8 | 5 | 1.3 | 1.8 | 4.0 |
+| slow_cold | 7 | 4 | 1.9 | 1.8 | 3.2 |
+| fast_hot | 8 | 5 | 1.5 | 1.9 | 4.7 |
+
+Before the change, the same bench at tt showed v_det - rep_e at 117.8 mV at the step from tap 5
+to 6 and v_trip - rep_e moving by up to 25 mV. At the steps where cmp switches, v_trip - rep_e
+also carries the comparator's own kick, up to 5.1 mV. The trip at tap 7 at slow_cold comes from
+the comparator, not from a step. A probe deck with tap 7 held from the force_en edge (same
+netlists, slow_cold) raised cmp with v_det - rep_e rising through 101.3 mV and v_trip - rep_e
+at 107.0 mV, so there the rising threshold lies below tap 7 (104.4 mV).
+
+With the new layout the whole-circuit trip bench at tt gives a trip at -0.08 dBm and a release
+at -1.14 dBm (hysteresis 1.06 dB).
+
 ## Bias
 
 **Cascode bias in triode.** The cascode gate of the reference mirror sat at 0.09 V with the first
