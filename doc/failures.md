@@ -672,10 +672,15 @@ against a trip tap of 102.7 mV. cmp trips, and it stays high through tap 6 becau
 (91.6 mV) lies above the release tap (88.1 mV). Every step in which one select bit falls as
 another rises overshoots (peaks of 111 to 152 mV at taps 4, 6, 8 and 10), the steps of sel0
 alone undershoot the new tap by about 30 mV, and the trip tap itself moves by up to 25 mV at
-each step. The charge of the test multiplexer's switches is
-the likely cause, but the detector has not been probed inside. The fix is open. The seqcosim
-bench can't show this, because the model's test path switches its taps cleanly, so only a
-transistor-level test-mode run will.
+each step. The whole circuit in test mode at tt (extracted core, sequencer co-simulated) read
+the same word, 1 1 0110 1 0101 1 0. The extraction showed why, where the schematic detector
+(loop_testmode block deck, trip 8, release 5) did not: the select and control wiring of the
+detector ran beside its analog nets (en0b to v_det 9.5 fF, sel1b to vb_ref 8.4 fF, sel2b to
+rep_pull 8.3 fF, sel3b to rep_e 5.2 fF, 212 fF over 43 pairs). The detector's layout now keeps
+that wiring beyond a vss track in every channel (Envelope loop, select wiring that kicked the
+forced detector), and the tapsteps bench reads trip 8 and release 5 at tt with at most 1.8 mV
+of overshoot or undershoot at a step. The seqcosim bench can't show such a fault, because the
+model's test path switches its taps cleanly, so only a transistor-level test-mode run will.
 
 **Rising threshold almost on tap 7.** The seqcosim bench at tt (same netlists) fits the rising
 threshold at 99.25 mV over rep_e, only 0.41 mV above tap 7 (98.85 mV) of a 7.8 mV step, and
