@@ -256,9 +256,11 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
      - The model as first planned had no test path, so a co-simulated sequencer had nothing to
        drive, and a co-simulation bench cannot read another bench's fit.
      - medium
-     - A test path in the model; the co-simulation bench fits taps and thresholds from its own
-       DC runs.
-     - ``seqcosim`` *not built*
+     - The model carries force_en, the four select bits and the 16 tap voltages over rep_e, and
+       drives cmp and bias_hi. The seqcosim bench runs its own DC runs of the extracted detector
+       and comparator at tt, fits the taps and both thresholds with the model bench's fitting
+       code, and runs the sequencer in Verilator through d_cosim against the model.
+     - ``seqcosim`` (``seq_cosim``)
    * - C11
      - A doubled gain step (0.37 to 0.74 dB) stays in the band that DR1 calls best and moves
        gain by 0.4 dB against a 9 dB row, so no gating row would catch it.
