@@ -38,10 +38,11 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
     parameter real law1 = 0.2;
     parameter real law2 = 0.0;
     parameter real law3 = 0.0;
+    parameter real law4 = 0.0;
+    parameter real law5 = 0.0;
     parameter real law_span = 1.2 from (0:inf);
     parameter real tau_attack = 0.1e-9 from (0:inf);
-    parameter real tau_decay = 1.0e-9 from (0:inf);
-    parameter real det_width = 1e-3 from (0:inf);
+    parameter real decay_slew = 0.13e9 from (0:inf);
 
     // comparator, thresholds in volts of v_det over rep_e
     parameter real v_rise = 0.0999;
@@ -80,7 +81,7 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
     parameter real time_scale = 1e-9 from (0:inf);
 
     real xi, xq, amp, u, g_mag, g_phase, gr0, gi0, gr1, gi1, gr, gi, yi, yq, out_amp;
-    real law, span, rate, v_sense, v_forced, v_used, threshold, goal, state_rate;
+    real law, span, delta, rate, v_sense, v_forced, v_used, threshold, goal, state_rate;
     real adapt, forced, s0, s1, s2, s3, m0, m1, m2, m3, m4, m5, m6, m7, n0, n1, n2, n3, k0, k1;
     real tripped, high;
 
@@ -119,17 +120,21 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
         I(out_i) <+ (V(out_i) - yi) / r_out;
         I(out_q) <+ (V(out_q) - yq) / r_out;
 
-        // Extend the law along its slope beyond the fitted span, where the cubic would bend back.
-        span = law_span;
-        if (out_amp < span)
-            law = law0 + out_amp * (law1 + out_amp * (law2 + out_amp * law3));
-        else
-            law = law0 + span * (law1 + span * (law2 + span * law3))
-                  + (out_amp - span) * (law1 + span * (2 * law2 + 3 * span * law3));
+        // Extend the law along its slope beyond the fitted span, where the polynomial would bend.
+        span = out_amp < law_span ? out_amp : law_span;
+        law = law0 + span * (law1 + span * (law2 + span * (law3 + span * (law4 + span * law5))));
+        if (out_amp > law_span)
+            law = law + (out_amp - law_span)
+                  * (law1 + span * (2 * law2 + span * (3 * law3 + span * (4 * law4 + span * 5 * law5))));
 
-        // hold node, fast attack and slow decay
-        rate = 1 / tau_decay + (1 / tau_attack - 1 / tau_decay) * 0.5 * (1 + tanh((law - V(hold)) / det_width));
-        I(hold) <+ time_scale * ddt(V(hold)) + time_scale * rate * (V(hold) - law);
+        // Charge the hold node through the follower with a lag, and discharge it at the
+        // sink's slew. The tanh joins the two with one slope where they meet.
+        delta = law - V(hold);
+        if (delta >= 0)
+            rate = delta / tau_attack;
+        else
+            rate = decay_slew * tanh(delta / (decay_slew * tau_attack));
+        I(hold) <+ time_scale * ddt(V(hold)) - time_scale * rate;
 
         // select the test tap, sel0 the lowest bit as in the ladder's mux
         m0 = tap0 + s0 * (tap1 - tap0);

@@ -114,3 +114,144 @@ def fit_mirror(path, vdd):
             raise MeasurementError(f"{path}: the VGA current never reaches 90% of its step")
         lags.append((found[0] - edge) / np.log(10))
     return tuple(lags)
+
+
+CARRIER = 28e9
+
+
+def carrier_phasors(time, values, start, stop, frequency=CARRIER, points=64):
+    """Complex peak amplitude of the carrier over each whole period from start to stop."""
+    period = 1 / frequency
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasurementError(f"no whole carrier period between {start:.4g} and {stop:.4g} s")
+    if start < time[0] or start + count * period > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"the run ends at {time[-1]:.4g} s, before the window {start:.4g} to {stop:.4g} s")
+    grid = start + period * (np.arange(count)[:, None] + np.arange(points)[None, :] / points)
+    samples = np.interp(grid, time, values)
+    phasors = 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid), axis=1)
+    return start + period * (np.arange(count) + 0.5), phasors
+
+
+def chain_gain(amplitude, gain_db, phase_deg, asat, knee, expand, ampm_deg, ampm_bend):
+    """Complex gain of one bias state at an input peak amplitude, as kalvar_env.va computes it."""
+    gain = 10 ** (gain_db / 20)
+    u = gain * np.asarray(amplitude, dtype=float) / asat
+    magnitude = gain * (1 + expand * u**2 / (1 + u**2)) / (1 + u ** (2 * knee)) ** (0.5 / knee)
+    phase = np.radians(phase_deg + ampm_deg * u**2 / (1 + ampm_bend * u**2))
+    return magnitude * np.exp(1j * phase)
+
+
+SHAPE = ("asat", "knee", "expand", "ampm_deg", "ampm_bend")
+# the model's names of one state's parameters, numbered 0 for default and 1 for maximum bias
+CHAIN_NAMES = {"gain_db": "gain{}_db", "phase_deg": "phase{}_deg", "asat": "asat{}", "knee": "knee{}",
+               "expand": "expand{}", "ampm_deg": "ampm{}_deg", "ampm_bend": "ampm_bend{}"}
+
+
+def fit_chain(path, gain_db, phase_deg, delay, start, stop):
+    """AM-AM and AM-PM of one bias state from the ramp of chain.sp (its chain.txt).
+
+    gain_db and phase_deg are the state's small-signal gain from the same run's AC
+    analysis, and delay its group delay, by which the output is moved back onto the
+    input. The ramp sets only the shape against that small-signal gain.
+    """
+    time, columns = read_table(path)
+    source, output = column(columns, "v(src)", path), column(columns, "v(rf_out)", path)
+    centres, incident = carrier_phasors(time, source / 2, start, stop)
+    _, emerging = carrier_phasors(time, output, start + delay, stop)
+    count = min(incident.size, emerging.size)
+    incident, emerging = incident[:count], emerging[:count]
+    if np.min(np.abs(incident)) <= 0:
+        raise MeasurementError(f"{path}: the source is off during the ramp")
+    gain = emerging / incident
+    low = np.abs(incident) < 10 ** (-22 / 20) * np.abs(incident).max()
+    if np.count_nonzero(low) < 5:
+        raise MeasurementError(f"{path}: the ramp holds too few small-signal periods")
+    reference = np.mean(gain[low])
+    if abs(20 * np.log10(abs(reference)) - gain_db) > 1.0:
+        raise MeasurementError(f"{path}: the ramp's small-signal gain is {20 * np.log10(abs(reference)):.4g} dB "
+                               f"against {gain_db:.4g} dB from AC")
+    shape = gain / reference
+    amplitude = np.abs(incident)
+
+    def residual(values):
+        model = chain_gain(amplitude, gain_db, 0.0, *values) / 10 ** (gain_db / 20)
+        return np.concatenate([20 * np.log10(np.abs(model) / np.abs(shape)),
+                               np.degrees(np.angle(model / shape)) / 5])
+
+    top = amplitude.max() * 10 ** (gain_db / 20)
+    result = least_squares(residual, [top, 1.5, 0.0, 0.0, 0.5],
+                           bounds=([0.05 * top, 0.3, -0.5, -90, 0], [20 * top, 10, 2, 90, 20]))
+    if not result.success:
+        raise MeasurementError(f"{path}: the AM-AM and AM-PM fit did not converge ({result.message})")
+    fitted = dict(zip(SHAPE, (float(value) for value in result.x)))
+    error_db = float(np.max(np.abs(result.fun[:count])))
+    return {"gain_db": float(gain_db), "phase_deg": float(phase_deg), **fitted}, error_db, amplitude, shape
+
+
+def detector_response(law, tau_attack, decay_slew, step, start, substeps=8):
+    """Hold node of the model's detector driven by a law sampled every step.
+
+    Above the hold node the follower charges it with the lag tau_attack. Below, the
+    sink discharges it at decay_slew, joined to the attack at the crossing by a tanh.
+    """
+    held = np.empty_like(law)
+    value = start
+    small = step / substeps
+    for index, target in enumerate(law):
+        for _ in range(substeps):
+            delta = target - value
+            if delta >= 0:
+                value += delta * (1 - np.exp(-small / tau_attack))
+            else:
+                value += small * decay_slew * np.tanh(delta / (decay_slew * tau_attack))
+        held[index] = value
+    return held
+
+
+LAW_ORDER = 5
+
+
+def law_value(amplitude, coefficients, span):
+    """Detector law of the model, a polynomial carried on along its slope beyond span."""
+    inside = np.minimum(amplitude, span)
+    value = np.polynomial.polynomial.polyval(inside, coefficients)
+    slope = np.polynomial.polynomial.polyval(span, np.polynomial.polynomial.polyder(coefficients))
+    return value + np.maximum(amplitude - span, 0) * slope
+
+
+def fit_detector(paths, start):
+    """Detector law, attack lag and decay slew from the runs of chain.sp (their chain.txt).
+
+    The hold node is fitted as the model computes it, from the output amplitude of
+    each carrier period, so the lag the ramp adds to v_det is not taken for law.
+    """
+    series = []
+    for path in paths:
+        time, columns = read_table(path)
+        output = column(columns, "v(rf_out)", path)
+        held = column(columns, "v(v_det)", path) - column(columns, REPLICA, path)
+        centres, phasors = carrier_phasors(time, output, start, time[-1])
+        period = 1 / CARRIER
+        average = np.array([np.mean(held[(time >= centre - period / 2) & (time < centre + period / 2)])
+                            for centre in centres])
+        series.append((np.abs(phasors), average))
+    amplitude = np.concatenate([item[0] for item in series])
+    span = float(amplitude.max())
+    first = np.polyfit(amplitude, np.concatenate([item[1] for item in series]), LAW_ORDER)[::-1]
+
+    def residual(values):
+        coefficients, tau_attack, decay_slew = values[:-2], np.exp(values[-2]), np.exp(values[-1])
+        return np.concatenate([detector_response(law_value(level, coefficients, span), tau_attack, decay_slew,
+                                                 1 / CARRIER, measured[0]) - measured
+                               for level, measured in series]) * 1e3
+
+    lower = [-np.inf] * len(first) + [np.log(1e-12), np.log(1e6)]
+    upper = [np.inf] * len(first) + [np.log(10e-9), np.log(1e11)]
+    result = least_squares(residual, [*first, np.log(50e-12), np.log(0.1e9)], bounds=(lower, upper), x_scale="jac")
+    if not result.success:
+        raise MeasurementError(f"detector fit did not converge ({result.message})")
+    law = {f"law{order}": float(value) for order, value in enumerate(result.x[:-2])}
+    error_mv = float(np.sqrt(np.mean(result.fun**2)))
+    return {**law, "law_span": span, "tau_attack": float(np.exp(result.x[-2])),
+            "decay_slew": float(np.exp(result.x[-1]))}, error_mv
