@@ -127,3 +127,10 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): $(MODEL_SOURCE)
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# the model over tone level at every corner, and over gain step and loop lag at tt, outside CI
+SWEEP_CORNERS := tt,slow_cold,slow_hot,fast_hot
+SWEEP_RUNS    := build/signoff/kalvar.sim.model_corners
+sweeps: model
+	KALVAR_MODEL_JOBS=1 signoff sim benches/datasheet.toml model_corners --corner $(SWEEP_CORNERS) --samples 0 -j 2 --out $(SWEEP_RUNS)
+	$(PYTHON) -m kalvar_meas.model.sweeps $(SWEEP_RUNS)/spec/model_corners doc/plots build/model

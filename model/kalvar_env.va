@@ -11,67 +11,79 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
     electrical adapt_en, force_en, sel0, sel1, sel2, sel3;
     electrical cmp, bias_hi, v_det, mirror;
 
+    // The envelope nodes carry the carrier's complex peak voltage across 50 ohm, so 0.3162 V
+    // is 0 dBm. in_i and in_q are the incident wave at rf_in, out_i and out_q the voltage at rf_out.
+    // v_det is the detector over rep_e and mirror the VGA bias state from 0 to 1.
+
     // Each state is an RC equation on its own node, scaled by time_scale so that the
     // node's conductance stays near one siemens for the simulator.
     electrical hold, decision, share;
 
+    // Defaults are the model bench's fit at tt.
+
     // chain at default bias
-    parameter real gain0_db = 15.0;
-    parameter real phase0_deg = 0.0;
-    parameter real asat0 = 0.9 from (0:inf);
-    parameter real knee0 = 2.0 from (0.2:inf);
-    parameter real expand0 = 0.0 from (-0.9:inf);
-    parameter real ampm0_deg = 0.0;
-    parameter real ampm_bend0 = 0.0 from [0:inf);
+    parameter real gain0_db = 27.3827;
+    parameter real phase0_deg = 90.4354;
+    parameter real asat0 = 1.11189 from (0:inf);
+    parameter real knee0 = 2.8717 from (0.2:inf);
+    parameter real amam0_2 = -0.141605;
+    parameter real amam0_4 = -0.0989589;
+    parameter real amam0_6 = -0.0668994;
+    parameter real ampm0_2_deg = 1.40252;
+    parameter real ampm0_4_deg = -11.1953;
+    parameter real ampm0_bend = 0.938566 from [0:inf);
 
     // chain at maximum bias
-    parameter real gain1_db = 15.5;
-    parameter real phase1_deg = 0.0;
-    parameter real asat1 = 0.9 from (0:inf);
-    parameter real knee1 = 2.0 from (0.2:inf);
-    parameter real expand1 = 0.0 from (-0.9:inf);
-    parameter real ampm1_deg = 0.0;
-    parameter real ampm_bend1 = 0.0 from [0:inf);
+    parameter real gain1_db = 27.8609;
+    parameter real phase1_deg = 91.8702;
+    parameter real asat1 = 1.10398 from (0:inf);
+    parameter real knee1 = 2.87203 from (0.2:inf);
+    parameter real amam1_2 = -0.132588;
+    parameter real amam1_4 = -0.106527;
+    parameter real amam1_6 = -0.0610661;
+    parameter real ampm1_2_deg = 1.68887;
+    parameter real ampm1_4_deg = -11.3065;
+    parameter real ampm1_bend = 0.925027 from [0:inf);
 
     // detector law, v_det over rep_e against the output peak voltage
-    parameter real law0 = 0.0;
-    parameter real law1 = 0.2;
-    parameter real law2 = 0.0;
-    parameter real law3 = 0.0;
-    parameter real law4 = 0.0;
-    parameter real law5 = 0.0;
-    parameter real law_span = 1.2 from (0:inf);
-    parameter real tau_attack = 0.1e-9 from (0:inf);
-    parameter real decay_slew = 0.13e9 from (0:inf);
+    parameter real law0 = -0.00794928;
+    parameter real law1 = 0.185146;
+    parameter real law2 = 0.955973;
+    parameter real law3 = -2.26735;
+    parameter real law4 = 2.92798;
+    parameter real law5 = -1.33096;
+    parameter real law_span = 0.911619 from (0:inf);
+    parameter real tau_attack = 1.01291e-10 from (0:inf);
+    parameter real decay_slew = 1.32485e+08 from (0:inf);
 
     // comparator, thresholds in volts of v_det over rep_e
-    parameter real v_rise = 0.0999;
-    parameter real v_fall = 0.0860;
-    parameter real tau_rise = 0.62e-9 from (0:inf);
-    parameter real tau_fall = 0.58e-9 from (0:inf);
+    parameter real v_rise = 0.0998948;
+    parameter real v_fall = 0.0860382;
+    parameter real tau_rise = 6.18876e-10 from (0:inf);
+    parameter real tau_fall = 5.78439e-10 from (0:inf);
     parameter real comp_width = 0.3e-3 from (0:inf);
 
     // VGA mirror, bias_hi edge to the gain step
-    parameter real tau_up = 0.099e-9 from (0:inf);
-    parameter real tau_down = 0.088e-9 from (0:inf);
+    parameter real tau_up = 9.86159e-11 from (0:inf);
+    parameter real tau_down = 8.75639e-11 from (0:inf);
 
     // test taps, volts over rep_e
-    parameter real tap0 = 0.05683;
-    parameter real tap1 = 0.06174;
-    parameter real tap2 = 0.06694;
-    parameter real tap3 = 0.07248;
-    parameter real tap4 = 0.07841;
-    parameter real tap5 = 0.08476;
-    parameter real tap6 = 0.09156;
-    parameter real tap7 = 0.09885;
-    parameter real tap8 = 0.10662;
-    parameter real tap9 = 0.11477;
-    parameter real tap10 = 0.12377;
-    parameter real tap11 = 0.13321;
-    parameter real tap12 = 0.14327;
-    parameter real tap13 = 0.15397;
-    parameter real tap14 = 0.16536;
-    parameter real tap15 = 0.17747;
+    parameter real tap0 = 0.0568266;
+    parameter real tap1 = 0.0617385;
+    parameter real tap2 = 0.0669385;
+    parameter real tap3 = 0.0724791;
+    parameter real tap4 = 0.0784125;
+    parameter real tap5 = 0.084765;
+    parameter real tap6 = 0.0915628;
+    parameter real tap7 = 0.0988451;
+    parameter real tap8 = 0.106625;
+    parameter real tap9 = 0.114771;
+    parameter real tap10 = 0.123769;
+    parameter real tap11 = 0.133211;
+    parameter real tap12 = 0.143269;
+    parameter real tap13 = 0.153969;
+    parameter real tap14 = 0.165362;
+    parameter real tap15 = 0.177475;
 
     // ports
     parameter real vdd = 1.2 from (0:inf);
@@ -99,15 +111,17 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
         xq = V(in_q);
         amp = sqrt(xi * xi + xq * xq + 1e-18);
         u = pow(10, gain0_db / 20) * amp / asat0;
-        g_mag = pow(10, gain0_db / 20) * (1 + expand0 * u * u / (1 + u * u)) / pow(1 + pow(u, 2 * knee0), 0.5 / knee0);
-        g_phase = (phase0_deg + ampm0_deg * u * u / (1 + ampm_bend0 * u * u)) * `M_PI / 180;
+        g_mag = pow(10, gain0_db / 20) * (1 + (amam0_2 + (amam0_4 + amam0_6 * u * u) * u * u) * u * u / (1 + pow(u, 6)))
+                / pow(1 + pow(u, 2 * knee0), 0.5 / knee0);
+        g_phase = (phase0_deg + (ampm0_2_deg + ampm0_4_deg * u * u) * u * u / (1 + ampm0_bend * pow(u, 4))) * `M_PI / 180;
         gr0 = g_mag * cos(g_phase);
         gi0 = g_mag * sin(g_phase);
 
         // complex gain at maximum bias
         u = pow(10, gain1_db / 20) * amp / asat1;
-        g_mag = pow(10, gain1_db / 20) * (1 + expand1 * u * u / (1 + u * u)) / pow(1 + pow(u, 2 * knee1), 0.5 / knee1);
-        g_phase = (phase1_deg + ampm1_deg * u * u / (1 + ampm_bend1 * u * u)) * `M_PI / 180;
+        g_mag = pow(10, gain1_db / 20) * (1 + (amam1_2 + (amam1_4 + amam1_6 * u * u) * u * u) * u * u / (1 + pow(u, 6)))
+                / pow(1 + pow(u, 2 * knee1), 0.5 / knee1);
+        g_phase = (phase1_deg + (ampm1_2_deg + ampm1_4_deg * u * u) * u * u / (1 + ampm1_bend * pow(u, 4))) * `M_PI / 180;
         gr1 = g_mag * cos(g_phase);
         gi1 = g_mag * sin(g_phase);
 

@@ -120,8 +120,8 @@ def test_a_truncated_static_run_fails(tmp_path):
 
 # Chain and detector from the 28 GHz ramps
 
-CHAIN = {"gain_db": 27.0, "phase_deg": 90.0, "asat": 1.0, "knee": 1.6, "expand": -0.04, "ampm_deg": -4.0,
-         "ampm_bend": 0.3}
+CHAIN = {"gain_db": 27.0, "phase_deg": 90.0, "asat": 1.1, "knee": 2.8, "amam_2": -0.14, "amam_4": -0.1,
+         "amam_6": -0.07, "ampm_2_deg": 1.4, "ampm_4_deg": -11.0, "ampm_bend": 0.9}
 LAW = [-0.01, 0.2, 0.9, -2.0, 2.5, -1.2]
 
 

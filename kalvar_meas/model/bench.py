@@ -34,8 +34,8 @@ def signoff_files():
 
 
 def parallel(*jobs):
-    """Run up to two block runs at once and return their results in order."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    """Run the block runs two at a time (KALVAR_MODEL_JOBS=1 runs them in turn) and return their results."""
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("KALVAR_MODEL_JOBS", "2"))) as pool:
         futures = [pool.submit(*job) for job in jobs]
         return [future.result() for future in futures]
 

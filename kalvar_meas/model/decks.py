@@ -45,6 +45,7 @@ def run(folder, name, text, kit=True):
 
     kit=False leaves the kit's OSDI models out, for decks of the envelope model alone.
     """
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT")
     if kit and not pdk:
@@ -67,6 +68,7 @@ def run(folder, name, text, kit=True):
 
 def compile_model(folder):
     """Compile the Verilog-A source into folder with OpenVAF and return the OSDI file."""
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     target = os.path.join(folder, "kalvar_env.osdi")
     result = subprocess.run(["openvaf", SOURCE, "-o", target], capture_output=True, text=True)

@@ -133,19 +133,21 @@ def carrier_phasors(time, values, start, stop, frequency=CARRIER, points=64):
     return start + period * (np.arange(count) + 0.5), phasors
 
 
-def chain_gain(amplitude, gain_db, phase_deg, asat, knee, expand, ampm_deg, ampm_bend):
+def chain_gain(amplitude, gain_db, phase_deg, asat, knee, amam_2, amam_4, amam_6, ampm_2_deg, ampm_4_deg, ampm_bend):
     """Complex gain of one bias state at an input peak amplitude, as kalvar_env.va computes it."""
     gain = 10 ** (gain_db / 20)
     u = gain * np.asarray(amplitude, dtype=float) / asat
-    magnitude = gain * (1 + expand * u**2 / (1 + u**2)) / (1 + u ** (2 * knee)) ** (0.5 / knee)
-    phase = np.radians(phase_deg + ampm_deg * u**2 / (1 + ampm_bend * u**2))
+    shape = 1 + (amam_2 * u**2 + amam_4 * u**4 + amam_6 * u**6) / (1 + u**6)
+    magnitude = gain * shape / (1 + u ** (2 * knee)) ** (0.5 / knee)
+    phase = np.radians(phase_deg + (ampm_2_deg * u**2 + ampm_4_deg * u**4) / (1 + ampm_bend * u**4))
     return magnitude * np.exp(1j * phase)
 
 
-SHAPE = ("asat", "knee", "expand", "ampm_deg", "ampm_bend")
+SHAPE = ("asat", "knee", "amam_2", "amam_4", "amam_6", "ampm_2_deg", "ampm_4_deg", "ampm_bend")
 # the model's names of one state's parameters, numbered 0 for default and 1 for maximum bias
 CHAIN_NAMES = {"gain_db": "gain{}_db", "phase_deg": "phase{}_deg", "asat": "asat{}", "knee": "knee{}",
-               "expand": "expand{}", "ampm_deg": "ampm{}_deg", "ampm_bend": "ampm_bend{}"}
+               "amam_2": "amam{}_2", "amam_4": "amam{}_4", "amam_6": "amam{}_6",
+               "ampm_2_deg": "ampm{}_2_deg", "ampm_4_deg": "ampm{}_4_deg", "ampm_bend": "ampm{}_bend"}
 
 
 def fit_chain(path, gain_db, phase_deg, delay, start, stop):
@@ -180,8 +182,8 @@ def fit_chain(path, gain_db, phase_deg, delay, start, stop):
                                np.degrees(np.angle(model / shape)) / 5])
 
     top = amplitude.max() * 10 ** (gain_db / 20)
-    result = least_squares(residual, [top, 1.5, 0.0, 0.0, 0.5],
-                           bounds=([0.05 * top, 0.3, -0.5, -90, 0], [20 * top, 10, 2, 90, 20]))
+    result = least_squares(residual, [top, 1.5, 0.0, 0.0, 0.0, 0.0, 0.0, 0.5],
+                           bounds=([0.05 * top, 0.3, -2, -5, -5, -90, -90, 0], [20 * top, 10, 2, 5, 5, 90, 90, 20]))
     if not result.success:
         raise MeasurementError(f"{path}: the AM-AM and AM-PM fit did not converge ({result.message})")
     fitted = dict(zip(SHAPE, (float(value) for value in result.x)))

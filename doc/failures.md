@@ -603,3 +603,24 @@ comparator's sink pull-down 4 um as well, the bias cell's mirror gate still 0.22
 5 ns after the edge with iref_pa at 0.59 V; the current then read 105.5 uA. The bias cell's
 mirror-gate pull-up is now 16 um (4 um), and the burst bench at slow_hot then draws 85.3 uA
 (57.0 uA from vcc, 28.3 uA from vdd) 7 ns after power-down, with no error.
+
+## Model
+
+**Test taps read before they settled.** The first fit of the taps stepped the select code every
+5 ns in one transient with force_en high. At tt, v_det over rep_e was still moving by tens of
+millivolts within each code (tap 0 read 57.5 mV 1 ns into its window and 83.3 mV at its end),
+because the mux's series NMOS switches charge the 150 fF hold capacitor and the comparator's input
+with a time constant of several nanoseconds. The taps are now read from one operating point a code
+(benches/model/taps.sp), where v_det has no DC path but the selected tap.
+
+**Detector decay is a slew, not a lag.** An exponential decay fitted the default-bias chain run at
+tt with 7.1 mV rms (attack 43 ps, decay 1.97 ns). The probe of v_det over rep_e after the drop from
++9 dBm to -16 dBm showed a straight fall of about 130 mV/ns down to the law, which is the sink's
+constant current discharging the hold capacitor. The model's decay is now a slew joined to the
+attack lag by a tanh, and the same run fits with 3.5 mV rms (attack 0.10 ns, decay 132.5 mV/ns).
+
+**Detector creeps after an attack.** What is left of that 3.5 mV sits after a step to +2.5 dBm,
+where v_det still rises by about 3 mV over the next nanosecond, and on the ramp near 0 dBm, where
+the fitted law reads 3 to 4 mV (about 0.3 dB) below the run. The slow part is most likely the
+sense base's bias, which settles through its 10 kohm feed. The model has no state for it, so its
+trip point is late by that much on a rising envelope.
