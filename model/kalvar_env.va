@@ -25,25 +25,29 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
     parameter real gain0_db = 27.3827;
     parameter real phase0_deg = 90.4354;
     parameter real asat0 = 1.11189 from (0:inf);
-    parameter real knee0 = 2.8717 from (0.2:inf);
+    parameter real knee0 = 2.87163 from (0.2:inf);
     parameter real amam0_2 = -0.141605;
-    parameter real amam0_4 = -0.0989589;
-    parameter real amam0_6 = -0.0668994;
-    parameter real ampm0_2_deg = 1.40252;
-    parameter real ampm0_4_deg = -11.1953;
-    parameter real ampm0_bend = 0.938566 from [0:inf);
+    parameter real amam0_4 = -0.0989517;
+    parameter real amam0_6 = -0.0669017;
+    parameter real ampm0_2_deg = -5.24354;
+    parameter real ampm0_4_deg = -1.3753;
+    parameter real ampm0_bend = 0.135813 from [0:inf);
+    parameter real ampm0_low_deg = 1.029;
+    parameter real ampm0_knee = 0.182688 from (0:inf);
 
     // chain at maximum bias
     parameter real gain1_db = 27.8609;
     parameter real phase1_deg = 91.8702;
     parameter real asat1 = 1.10398 from (0:inf);
-    parameter real knee1 = 2.87203 from (0.2:inf);
+    parameter real knee1 = 2.87214 from (0.2:inf);
     parameter real amam1_2 = -0.132588;
-    parameter real amam1_4 = -0.106527;
-    parameter real amam1_6 = -0.0610661;
-    parameter real ampm1_2_deg = 1.68887;
-    parameter real ampm1_4_deg = -11.3065;
-    parameter real ampm1_bend = 0.925027 from [0:inf);
+    parameter real amam1_4 = -0.106539;
+    parameter real amam1_6 = -0.0610614;
+    parameter real ampm1_2_deg = -5.00406;
+    parameter real ampm1_4_deg = -1.65775;
+    parameter real ampm1_bend = 0.148987 from [0:inf);
+    parameter real ampm1_low_deg = 1.05411;
+    parameter real ampm1_knee = 0.1838 from (0:inf);
 
     // detector law, v_det over rep_e against the output peak voltage
     parameter real law0 = -0.00794928;
@@ -113,7 +117,8 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
         u = pow(10, gain0_db / 20) * amp / asat0;
         g_mag = pow(10, gain0_db / 20) * (1 + (amam0_2 + (amam0_4 + amam0_6 * u * u) * u * u) * u * u / (1 + pow(u, 6)))
                 / pow(1 + pow(u, 2 * knee0), 0.5 / knee0);
-        g_phase = (phase0_deg + (ampm0_2_deg + ampm0_4_deg * u * u) * u * u / (1 + ampm0_bend * pow(u, 4))) * `M_PI / 180;
+        g_phase = (phase0_deg + (ampm0_2_deg + ampm0_4_deg * u * u) * u * u / (1 + ampm0_bend * pow(u, 4))
+                   + ampm0_low_deg * u * u / (u * u + ampm0_knee * ampm0_knee)) * `M_PI / 180;
         gr0 = g_mag * cos(g_phase);
         gi0 = g_mag * sin(g_phase);
 
@@ -121,7 +126,8 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
         u = pow(10, gain1_db / 20) * amp / asat1;
         g_mag = pow(10, gain1_db / 20) * (1 + (amam1_2 + (amam1_4 + amam1_6 * u * u) * u * u) * u * u / (1 + pow(u, 6)))
                 / pow(1 + pow(u, 2 * knee1), 0.5 / knee1);
-        g_phase = (phase1_deg + (ampm1_2_deg + ampm1_4_deg * u * u) * u * u / (1 + ampm1_bend * pow(u, 4))) * `M_PI / 180;
+        g_phase = (phase1_deg + (ampm1_2_deg + ampm1_4_deg * u * u) * u * u / (1 + ampm1_bend * pow(u, 4))
+                   + ampm1_low_deg * u * u / (u * u + ampm1_knee * ampm1_knee)) * `M_PI / 180;
         gr1 = g_mag * cos(g_phase);
         gi1 = g_mag * sin(g_phase);
 

@@ -121,7 +121,8 @@ def test_a_truncated_static_run_fails(tmp_path):
 # Chain and detector from the 28 GHz ramps
 
 CHAIN = {"gain_db": 27.0, "phase_deg": 90.0, "asat": 1.1, "knee": 2.8, "amam_2": -0.14, "amam_4": -0.1,
-         "amam_6": -0.07, "ampm_2_deg": 1.4, "ampm_4_deg": -11.0, "ampm_bend": 0.9}
+         "amam_6": -0.07, "ampm_2_deg": -5.2, "ampm_4_deg": -1.4, "ampm_bend": 0.14, "ampm_low_deg": 1.0,
+         "ampm_knee": 0.18}
 LAW = [-0.01, 0.2, 0.9, -2.0, 2.5, -1.2]
 
 
@@ -149,8 +150,9 @@ def chain_run(tmp_path, stop=None):
 
 def test_chain_shape_comes_back(tmp_path):
     path = chain_run(tmp_path)
-    fitted, error_db, _, _ = fit.fit_chain(path, CHAIN["gain_db"], CHAIN["phase_deg"], 0.0, 0.6e-9, 6.5e-9)
+    fitted, (error_db, error_deg), _, _ = fit.fit_chain(path, CHAIN["gain_db"], CHAIN["phase_deg"], 0.0, 0.6e-9, 6.5e-9)
     assert error_db < 0.02
+    assert error_deg < 0.1
     amplitude = np.sqrt(0.1) * 10 ** (np.arange(-40, -14, 1.0) / 20)
     expected = fit.chain_gain(amplitude, **CHAIN)
     found = fit.chain_gain(amplitude, **fitted)

@@ -73,7 +73,7 @@ def fit_all(folder, header, netlist, vdd):
     for index, (state, (log, table)) in enumerate(zip(chain.STATES, runs)):
         figures = ac_figures(log, state)
         _, _, ramp_end = chain.envelope(state)
-        fitted, errors[f"chain_{state}_db"], _, _ = fit.fit_chain(
+        fitted, (errors[f"chain_{state}_db"], errors[f"chain_{state}_deg"]), _, _ = fit.fit_chain(
             table, figures["gain_db"], figures["phase_deg"], figures["group_delay"], chain.SETTLE + 0.1e-9, ramp_end)
         parameters.update({fit.CHAIN_NAMES[name].format(index): value for name, value in fitted.items()})
     detector, errors["detector_mv"] = fit.fit_detector([table for _, table in runs], chain.SETTLE + 0.1e-9)

@@ -133,25 +133,31 @@ def carrier_phasors(time, values, start, stop, frequency=CARRIER, points=64):
     return start + period * (np.arange(count) + 0.5), phasors
 
 
-def chain_gain(amplitude, gain_db, phase_deg, asat, knee, amam_2, amam_4, amam_6, ampm_2_deg, ampm_4_deg, ampm_bend):
+def chain_gain(amplitude, gain_db, phase_deg, asat, knee, amam_2, amam_4, amam_6, ampm_2_deg, ampm_4_deg, ampm_bend,
+               ampm_low_deg, ampm_knee):
     """Complex gain of one bias state at an input peak amplitude, as kalvar_env.va computes it."""
     gain = 10 ** (gain_db / 20)
     u = gain * np.asarray(amplitude, dtype=float) / asat
     shape = 1 + (amam_2 * u**2 + amam_4 * u**4 + amam_6 * u**6) / (1 + u**6)
     magnitude = gain * shape / (1 + u ** (2 * knee)) ** (0.5 / knee)
-    phase = np.radians(phase_deg + (ampm_2_deg * u**2 + ampm_4_deg * u**4) / (1 + ampm_bend * u**4))
+    phase = np.radians(phase_deg + (ampm_2_deg * u**2 + ampm_4_deg * u**4) / (1 + ampm_bend * u**4)
+                       + ampm_low_deg * u**2 / (u**2 + ampm_knee**2))
     return magnitude * np.exp(1j * phase)
 
 
-SHAPE = ("asat", "knee", "amam_2", "amam_4", "amam_6", "ampm_2_deg", "ampm_4_deg", "ampm_bend")
+SHAPE = ("asat", "knee", "amam_2", "amam_4", "amam_6", "ampm_2_deg", "ampm_4_deg", "ampm_bend", "ampm_low_deg", "ampm_knee")
 # the model's names of one state's parameters, numbered 0 for default and 1 for maximum bias
 CHAIN_NAMES = {"gain_db": "gain{}_db", "phase_deg": "phase{}_deg", "asat": "asat{}", "knee": "knee{}",
                "amam_2": "amam{}_2", "amam_4": "amam{}_4", "amam_6": "amam{}_6",
-               "ampm_2_deg": "ampm{}_2_deg", "ampm_4_deg": "ampm{}_4_deg", "ampm_bend": "ampm{}_bend"}
+               "ampm_2_deg": "ampm{}_2_deg", "ampm_4_deg": "ampm{}_4_deg", "ampm_bend": "ampm{}_bend",
+               "ampm_low_deg": "ampm{}_low_deg", "ampm_knee": "ampm{}_knee"}
 
 
 def fit_chain(path, gain_db, phase_deg, delay, start, stop):
     """AM-AM and AM-PM of one bias state from the ramp of chain.sp (its chain.txt).
+
+    Returns the parameters, the largest errors in dB and degrees, and the measured
+    input amplitudes and complex gains against small-signal.
 
     gain_db and phase_deg are the state's small-signal gain from the same run's AC
     analysis, and delay its group delay, by which the output is moved back onto the
@@ -176,19 +182,36 @@ def fit_chain(path, gain_db, phase_deg, delay, start, stop):
     shape = gain / reference
     amplitude = np.abs(incident)
 
-    def residual(values):
-        model = chain_gain(amplitude, gain_db, 0.0, *values) / 10 ** (gain_db / 20)
-        return np.concatenate([20 * np.log10(np.abs(model) / np.abs(shape)),
-                               np.degrees(np.angle(model / shape)) / 5])
-
     top = amplitude.max() * 10 ** (gain_db / 20)
-    result = least_squares(residual, [top, 1.5, 0.0, 0.0, 0.0, 0.0, 0.0, 0.5],
-                           bounds=([0.05 * top, 0.3, -2, -5, -5, -90, -90, 0], [20 * top, 10, 2, 5, 5, 90, 90, 20]))
+    measured_db, measured_deg = 20 * np.log10(np.abs(shape)), np.degrees(np.angle(shape))
+
+    # Fit AM-AM first, then AM-PM on its scale, from a few starts because the low-level
+    # term and the bend can trade places.
+    def magnitude(values):
+        model = chain_gain(amplitude, gain_db, 0.0, *values, 0.0, 0.0, 0.0, 0.0, 1.0) / 10 ** (gain_db / 20)
+        return 20 * np.log10(np.abs(model)) - measured_db
+
+    result = least_squares(magnitude, [top, 1.5, 0.0, 0.0, 0.0],
+                           bounds=([0.05 * top, 0.3, -2, -5, -5], [20 * top, 10, 2, 5, 5]))
     if not result.success:
-        raise MeasurementError(f"{path}: the AM-AM and AM-PM fit did not converge ({result.message})")
-    fitted = dict(zip(SHAPE, (float(value) for value in result.x)))
-    error_db = float(np.max(np.abs(result.fun[:count])))
-    return {"gain_db": float(gain_db), "phase_deg": float(phase_deg), **fitted}, error_db, amplitude, shape
+        raise MeasurementError(f"{path}: the AM-AM fit did not converge ({result.message})")
+    am = list(result.x)
+    error_db = float(np.max(np.abs(result.fun)))
+
+    def phase(values):
+        model = chain_gain(amplitude, gain_db, 0.0, *am, *values) / 10 ** (gain_db / 20)
+        return np.degrees(np.angle(model)) - measured_deg
+
+    best = None
+    for low, knee in ((0.0, 0.2), (1.0, 0.1), (1.0, 0.3), (-1.0, 0.2)):
+        trial = least_squares(phase, [0.0, 0.0, 0.5, low, knee], bounds=([-90, -90, 0, -5, 0.01], [90, 90, 20, 5, 2]))
+        if trial.success and (best is None or trial.cost < best.cost):
+            best = trial
+    if best is None:
+        raise MeasurementError(f"{path}: the AM-PM fit did not converge")
+    fitted = dict(zip(SHAPE, (float(value) for value in [*am, *best.x])))
+    errors = (error_db, float(np.max(np.abs(best.fun))))
+    return {"gain_db": float(gain_db), "phase_deg": float(phase_deg), **fitted}, errors, amplitude, shape
 
 
 def detector_response(law, tau_attack, decay_slew, step, start, substeps=8):
