@@ -214,3 +214,14 @@ def test_envelope_run_shorter_than_the_window_fails(tmp_path):
     path = write_table(tmp_path / "envelope.txt", time, {"v(out_i)": np.ones_like(time), "v(out_q)": 0 * time})
     with pytest.raises(MeasurementError):
         envelope.spectrum(path)
+
+
+def test_level_is_read_at_the_first_crossing():
+    peaks = np.array([1.0, 2.0, 3.0, 4.0])
+    curves = {"adaptive": (peaks, np.array([-3.0, -1.5, -1.8, 0.0]), np.array([-40.0, -44.0, -30.0, -20.0])),
+              "frozen": (peaks, np.array([-3.0, -2.0, -1.0, 0.0]), np.array([-42.0, -38.0, -36.0, -30.0]))}
+    found = envelope.at_level(curves, -2.0)
+    assert found["adaptive"] == pytest.approx(-40.0 - 4.0 * 2 / 3)
+    assert found["frozen"] == pytest.approx(-38.0)
+    with pytest.raises(MeasurementError):
+        envelope.at_level(curves, 0.5)

@@ -72,16 +72,19 @@ def sweep(folder, osdi, parameters, low_dbm, high_dbm, step_db, name="sweep"):
     return curves
 
 
+def first_crossing(tone, values, dbm, mode):
+    """values where the output tone first reaches dbm, linear between the sweep's points."""
+    above = np.nonzero(tone >= dbm)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError(f"{dbm} dBm lies outside the {mode} sweep ({tone.min():.3g} to {tone.max():.3g} dBm)")
+    index = above[0]
+    fraction = (dbm - tone[index - 1]) / (tone[index] - tone[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
 def at_level(curves, dbm):
     """IMD3 of each mode at one output tone level, interpolated on the sweep."""
-    found = {}
-    for mode, (_, tone, imd3) in curves.items():
-        if np.any(np.diff(tone) <= 0):
-            raise MeasurementError(f"the {mode} output tone does not rise with the input level")
-        if not tone[0] <= dbm <= tone[-1]:
-            raise MeasurementError(f"{dbm} dBm lies outside the {mode} sweep ({tone[0]:.3g} to {tone[-1]:.3g} dBm)")
-        found[mode] = float(np.interp(dbm, tone, imd3))
-    return found
+    return {mode: float(first_crossing(tone, imd3, dbm, mode)) for mode, (_, tone, imd3) in curves.items()}
 
 
 def search(folder, osdi, parameters, curves, dbm, name="search"):
@@ -92,10 +95,9 @@ def search(folder, osdi, parameters, curves, dbm, name="search"):
     """
     guesses, slopes = {}, {}
     for mode, (peaks, tone, _) in curves.items():
-        at_level({mode: curves[mode]}, dbm)
         decibels = 20 * np.log10(peaks)
-        guesses[mode] = 10 ** (np.interp(dbm, tone, decibels) / 20)
-        slopes[mode] = max(float(np.interp(dbm, tone[1:], np.diff(tone) / np.diff(decibels))), 0.2)
+        guesses[mode] = 10 ** (first_crossing(tone, decibels, dbm, mode) / 20)
+        slopes[mode] = max(float(first_crossing(tone[1:], np.diff(tone) / np.diff(decibels), dbm, mode)), 0.2)
     first = dict(zip(MODES, run(folder, osdi, parameters, [(mode, guesses[mode]) for mode in MODES], name + "_first")))
     second = [(mode, guesses[mode] * 10 ** ((dbm - first[mode][0]) / slopes[mode] / 20)) for mode in MODES]
     return dict(zip(MODES, run(folder, osdi, parameters, second, name)))

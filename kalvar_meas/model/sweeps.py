@@ -64,7 +64,11 @@ def scan(base, osdi, parameters, variants, name):
     def one(index):
         folder = os.path.join(base, f"{name}_{index:02d}")
         os.makedirs(folder, exist_ok=True)
-        return improvement_at(folder, osdi, {**parameters, **variants[index]}, TARGET_DBM)
+        try:
+            return improvement_at(folder, osdi, {**parameters, **variants[index]}, TARGET_DBM)
+        except MeasurementError as error:
+            print(f"sweeps: {name} point {index} ({variants[index]}) not measured: {error}", flush=True)
+            return float("nan")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, range(len(variants))))
@@ -72,7 +76,7 @@ def scan(base, osdi, parameters, variants, name):
 
 def band(values, improvements, floor):
     """Lowest and highest value whose improvement holds at least floor, and whether it is one piece."""
-    held = np.asarray(improvements) >= floor
+    held = np.nan_to_num(np.asarray(improvements), nan=-np.inf) >= floor
     if not np.any(held):
         return None
     inside = np.nonzero(held)[0]

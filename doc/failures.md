@@ -624,3 +624,13 @@ where v_det still rises by about 3 mV over the next nanosecond, and on the ramp 
 the fitted law reads 3 to 4 mV (about 0.3 dB) below the run. The slow part is most likely the
 sense base's bias, which settles through its 10 kohm feed. The model has no state for it, so its
 trip point is late by that much on a rising envelope.
+
+**Frozen IMD3 off by the chain fit's shape.** With a Rapp curve and a two-term AM-PM, the model at
+tt gave 7.89 dB of improvement at -1 dBm tones (frozen -35.4 dBc, adaptive -43.3 dBc, against
+-36.4 and -46.0 dBc on transistors). Setting the fitted gain of each bias state against the chain
+runs showed the Rapp curve 0.1 dB off near 0 dBm of output and the AM-PM missing a phase lead of
+about 0.4 degrees that the chain builds up between -12 and -6 dBm and loses again above +2 dBm. A
+fitted step between the states was already within 0.013 dB of the runs at every level. The AM-AM
+now carries terms in u^2, u^4 and u^6 (largest error 0.035 dB) and the AM-PM a low-level term with
+its own knee (largest error 0.19 degrees), and the same block runs give 9.54 dB (frozen -36.4 dBc,
+adaptive -45.9 dBc).
