@@ -1,5 +1,6 @@
 """Fit the envelope model's parameters from block runs."""
 
+import math
 import os
 import re
 
@@ -220,21 +221,21 @@ def detector_response(law, tau_attack, decay_slew, step, start, substeps=8):
     Above the hold node the follower charges it with the lag tau_attack. Below, the
     sink discharges it at decay_slew, joined to the attack at the crossing by a tanh.
     """
-    held = np.empty_like(law)
-    value = start
     small = step / substeps
-    for index, target in enumerate(law):
+    charge = 1 - math.exp(-small / tau_attack)
+    fall, softness = small * decay_slew, decay_slew * tau_attack
+    held = []
+    value = float(start)
+    for target in np.asarray(law, dtype=float).tolist():
         for _ in range(substeps):
             delta = target - value
-            if delta >= 0:
-                value += delta * (1 - np.exp(-small / tau_attack))
-            else:
-                value += small * decay_slew * np.tanh(delta / (decay_slew * tau_attack))
-        held[index] = value
-    return held
+            value += delta * charge if delta >= 0 else fall * math.tanh(delta / softness)
+        held.append(value)
+    return np.array(held)
 
 
 LAW_ORDER = 5
+DETECTOR_ERROR_MV = 6.0
 
 
 def law_value(amplitude, coefficients, span):
@@ -271,11 +272,15 @@ def fit_detector(paths, start):
                                                  1 / CARRIER, measured[0]) - measured
                                for level, measured in series]) * 1e3
 
-    lower = [-np.inf] * len(first) + [np.log(1e-12), np.log(1e6)]
+    lower = [-np.inf] * len(first) + [np.log(10e-12), np.log(1e6)]
     upper = [np.inf] * len(first) + [np.log(10e-9), np.log(1e11)]
-    result = least_squares(residual, [*first, np.log(50e-12), np.log(0.1e9)], bounds=(lower, upper), x_scale="jac")
-    if not result.success:
-        raise MeasurementError(f"detector fit did not converge ({result.message})")
+    # The hold node's two branches make the cost rough, so the fit may stop on its evaluation
+    # count; it is judged by its error instead.
+    result = least_squares(residual, [*first, np.log(50e-12), np.log(0.1e9)], bounds=(lower, upper), x_scale="jac",
+                           max_nfev=1500)
+    if result.status < 0 or np.sqrt(np.mean(result.fun**2)) > DETECTOR_ERROR_MV:
+        raise MeasurementError(f"the detector fit leaves {np.sqrt(np.mean(result.fun**2)):.3g} mV rms "
+                               f"(at most {DETECTOR_ERROR_MV} mV): {result.message}")
     law = {f"law{order}": float(value) for order, value in enumerate(result.x[:-2])}
     error_mv = float(np.sqrt(np.mean(result.fun**2)))
     return {**law, "law_span": span, "tau_attack": float(np.exp(result.x[-2])),
