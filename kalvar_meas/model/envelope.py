@@ -38,8 +38,11 @@ def spectrum(path):
     return float(dbm_from_peak((low + high) / 2)), float(worst)
 
 
-def run(folder, osdi, parameters, cases, name="envelope"):
-    """Run the model for each (mode, tone peak) case and return (tone dBm, IMD3 dBc) for each."""
+def run(folder, osdi, parameters, cases, name="envelope", keep=False):
+    """Run the model for each (mode, tone peak) case and return (tone dBm, IMD3 dBc) for each.
+
+    Each run's table is removed once read unless keep is set.
+    """
     lines = []
     for index, (mode, peak) in enumerate(cases):
         lines += [f"alterparam tone_peak = {peak:.9g}", f"alterparam adapt = {MODES[mode]}", "reset",
@@ -48,7 +51,13 @@ def run(folder, osdi, parameters, cases, name="envelope"):
     text = decks.fill("envelope.sp", {"parameters": card(parameters), "vdd": parameters.get("vdd", 1.2),
                                       "osdi": osdi, "runs": "\n".join(lines)})
     decks.run(folder, name, text, kit=False)
-    return [spectrum(os.path.join(folder, f"{name}_{index:03d}.txt")) for index in range(len(cases))]
+    results = []
+    for index in range(len(cases)):
+        path = os.path.join(folder, f"{name}_{index:03d}.txt")
+        results.append(spectrum(path))
+        if not keep:
+            os.remove(path)
+    return results
 
 
 def small_signal_peak(parameters, dbm):
@@ -100,4 +109,4 @@ def search(folder, osdi, parameters, curves, dbm, name="search"):
         slopes[mode] = max(float(first_crossing(tone[1:], np.diff(tone) / np.diff(decibels), dbm, mode)), 0.2)
     first = dict(zip(MODES, run(folder, osdi, parameters, [(mode, guesses[mode]) for mode in MODES], name + "_first")))
     second = [(mode, guesses[mode] * 10 ** ((dbm - first[mode][0]) / slopes[mode] / 20)) for mode in MODES]
-    return dict(zip(MODES, run(folder, osdi, parameters, second, name)))
+    return dict(zip(MODES, run(folder, osdi, parameters, second, name, keep=True)))

@@ -634,3 +634,12 @@ fitted step between the states was already within 0.013 dB of the runs at every 
 now carries terms in u^2, u^4 and u^6 (largest error 0.035 dB) and the AM-PM a low-level term with
 its own knee (largest error 0.19 degrees), and the same block runs give 9.54 dB (frozen -36.4 dBc,
 adaptive -45.9 dBc).
+
+**Detector fit stopped at slow_cold.** The first run of the model at every corner failed at
+slow_cold with the detector fit out of function evaluations. The fit had driven the attack lag to
+2.6 ps, against a lower bound of 1 ps, where the hold node follows each period's law at once and
+the cost has no slope in that parameter, so it wandered there for two minutes of CPU with 2.0 mV
+rms already reached. The attack lag is now bounded at 10 ps, below the 35.7 ps carrier period that
+the fit resolves, and the fit is judged by its error (at most 6 mV rms) rather than by the
+optimizer's own stop. At slow_cold the attack then sits on its bound with 2.0 mV rms, and at tt the
+fit is unchanged (0.10 ns, 3.5 mV rms).
