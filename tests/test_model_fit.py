@@ -5,7 +5,7 @@ import pytest
 
 from conftest import CASES
 from kalvar_meas import MeasurementError
-from kalvar_meas.model import chain, envelope, fit
+from kalvar_meas.model import chain, envelope, fit, sweeps
 
 CARRIER = 28e9
 STEP = 0.5e-12
@@ -225,3 +225,13 @@ def test_level_is_read_at_the_first_crossing():
     assert found["frozen"] == pytest.approx(-38.0)
     with pytest.raises(MeasurementError):
         envelope.at_level(curves, 0.5)
+
+
+def test_step_band_edges_are_interpolated():
+    steps = np.array([0.2, 0.3, 0.4, 0.5, 0.6])
+    low, high, whole = sweeps.band(steps, [4.0, 7.0, 9.0, 8.0, 5.0], 6.0)
+    assert low == pytest.approx(0.2 + 0.1 * 2 / 3)
+    assert high == pytest.approx(0.5 + 0.1 * 2 / 3)
+    assert whole
+    assert sweeps.band(steps, [1.0, 2.0, np.nan, 2.0, 1.0], 6.0) is None
+    assert not sweeps.band(steps, [7.0, 2.0, 7.0, 2.0, 1.0], 6.0)[2]

@@ -75,12 +75,20 @@ def scan(base, osdi, parameters, variants, name):
 
 
 def band(values, improvements, floor):
-    """Lowest and highest value whose improvement holds at least floor, and whether it is one piece."""
-    held = np.nan_to_num(np.asarray(improvements), nan=-np.inf) >= floor
+    """Edges where the improvement crosses floor, linear between points, and whether it holds between them."""
+    values = np.asarray(values, dtype=float)
+    margin = np.nan_to_num(np.asarray(improvements, dtype=float), nan=-np.inf) - floor
+    held = margin >= 0
     if not np.any(held):
         return None
     inside = np.nonzero(held)[0]
-    return values[inside[0]], values[inside[-1]], bool(np.all(held[inside[0]:inside[-1] + 1]))
+    first, last = inside[0], inside[-1]
+    low, high = values[first], values[last]
+    if first > 0 and np.isfinite(margin[first - 1]):
+        low = values[first - 1] + (values[first] - values[first - 1]) * -margin[first - 1] / (margin[first] - margin[first - 1])
+    if last < values.size - 1 and np.isfinite(margin[last + 1]):
+        high = values[last] + (values[last + 1] - values[last]) * margin[last] / (margin[last] - margin[last + 1])
+    return float(low), float(high), bool(np.all(held[first:last + 1]))
 
 
 def plot_levels(runs, out):
@@ -172,7 +180,7 @@ def main():
     if found is None:
         print(f"sweeps: no gain step holds {ROW_DB:g} dB of improvement at {TARGET_DBM:g} dBm")
     else:
-        print(f"sweeps: improvement of at least {ROW_DB:g} dB for gain steps {found[0]:g} to {found[1]:g} dB"
+        print(f"sweeps: improvement of at least {ROW_DB:g} dB for gain steps {found[0]:.3f} to {found[1]:.3f} dB"
               + ("" if found[2] else ", with gaps inside"))
     print(f"sweeps: fitted gain step {fitted_step:.3f} dB, doubled {2 * fitted_step:.3f} dB")
 
