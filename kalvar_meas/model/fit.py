@@ -70,43 +70,48 @@ def fit_thresholds(path, vdd):
 def fit_comparator_delay(path, vdd, trip, release):
     """Comparator lags of the model from the delays on the fast ramp of static.sp.
 
-    A lag tau reaches half way ln 2 tau after a step, so each delay is divided by ln 2.
+    The fast ramp is the last to cross each threshold, which keeps any chatter on the
+    slow ramp out of the delays. A lag tau reaches half way ln 2 tau after a step, so
+    each delay is divided by ln 2.
     """
     time, columns = _static(path)
     output = column(columns, "v(cmp)", path)
     ramp = column(columns, "v(comp_in)", path) - column(columns, REPLICA, path)
-    rises = _edges(time, output, 0.5 * vdd, "rise", path, "cmp")
-    falls = _edges(time, output, 0.5 * vdd, "fall", path, "cmp")
-    if rises.size < 2 or falls.size < 2:
-        raise MeasurementError(f"{path}: the fast ramp did not trip and release the comparator")
-    up = crossings(time, ramp, trip, "rise")
-    down = crossings(time, ramp, release, "fall")
-    up, down = up[up < rises[1]], down[down < falls[1]]
-    if up.size == 0 or down.size == 0:
-        raise MeasurementError(f"{path}: the fast ramp crosses no threshold before cmp moves")
-    rise_delay, fall_delay = rises[1] - up[-1], falls[1] - down[-1]
-    if not (0 < rise_delay < 5e-9 and 0 < fall_delay < 5e-9):
-        raise MeasurementError(f"{path}: comparator delays of {rise_delay * 1e9:.3g} and {fall_delay * 1e9:.3g} ns")
-    return rise_delay / np.log(2), fall_delay / np.log(2)
+    delays = []
+    for threshold, direction in ((trip, "rise"), (release, "fall")):
+        crossed = crossings(time, ramp, threshold, direction)
+        if crossed.size < 2:
+            raise MeasurementError(f"{path}: the ramps cross {threshold * 1e3:.4g} mV ({direction}) "
+                                   f"{crossed.size} times, not twice or more")
+        edges = _edges(time, output, 0.5 * vdd, direction, path, "cmp")
+        edges = edges[edges > crossed[-1]]
+        if edges.size == 0:
+            raise MeasurementError(f"{path}: cmp does not {direction} after the fast ramp crosses its threshold")
+        delays.append(edges[0] - crossed[-1])
+    if not all(0 < delay < 5e-9 for delay in delays):
+        raise MeasurementError(f"{path}: comparator delays of {delays[0] * 1e9:.3g} and {delays[1] * 1e9:.3g} ns")
+    return delays[0] / np.log(2), delays[1] / np.log(2)
 
 
 def fit_mirror(path, vdd):
     """Mirror lags of the model from cmp edges to 90% of the VGA current step in static.sp.
 
-    A lag tau reaches 90% ln 10 tau after a step.
+    The edges are the fast ramp's, the last of each direction. A lag tau reaches 90%
+    ln 10 tau after a step.
     """
     time, columns = _static(path)
     output = column(columns, "v(cmp)", path)
     current = np.abs(column(columns, FEED, path))
-    rise = _edges(time, output, 0.5 * vdd, "rise", path, "cmp")[0]
-    fall = _edges(time, output, 0.5 * vdd, "fall", path, "cmp")
-    fall = fall[fall > rise][0]
+    rise = _edges(time, output, 0.5 * vdd, "rise", path, "cmp")[-1]
+    fall = _edges(time, output, 0.5 * vdd, "fall", path, "cmp")[-1]
+    if fall < rise:
+        raise MeasurementError(f"{path}: cmp does not fall after its last rise")
     lags = []
-    for edge, after in ((rise, fall), (fall, None)):
+    for edge, after in ((rise, fall), (fall, time[-1])):
         before = np.mean(current[(time > edge - 1.5e-9) & (time < edge - 0.2e-9)])
-        end = min(edge + 4e-9, after - 0.2e-9) if after is not None else edge + 4e-9
+        end = min(edge + 4e-9, after - 0.2e-9)
         settled = np.mean(current[(time > end - 1e-9) & (time < end)])
-        if abs(settled - before) < 0.02 * abs(before):
+        if not abs(settled - before) >= 0.02 * abs(before):
             raise MeasurementError(f"{path}: the VGA current steps by under 2% at the cmp edge at {edge * 1e9:.4g} ns")
         level = before + 0.9 * (settled - before)
         direction = "rise" if settled > before else "fall"
