@@ -50,12 +50,12 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
     parameter real ampm1_knee = 0.1838 from (0:inf);
 
     // detector law, v_det over rep_e against the output peak voltage
-    parameter real law0 = -0.00794928;
-    parameter real law1 = 0.185146;
-    parameter real law2 = 0.955973;
-    parameter real law3 = -2.26735;
-    parameter real law4 = 2.92798;
-    parameter real law5 = -1.33096;
+    parameter real law0 = -0.0079492;
+    parameter real law1 = 0.185145;
+    parameter real law2 = 0.955983;
+    parameter real law3 = -2.26737;
+    parameter real law4 = 2.92802;
+    parameter real law5 = -1.33097;
     parameter real law_span = 0.911619 from (0:inf);
     parameter real tau_attack = 1.01291e-10 from (0:inf);
     parameter real decay_slew = 1.32485e+08 from (0:inf);
@@ -68,8 +68,8 @@ module kalvar_env(in_i, in_q, out_i, out_q, adapt_en, force_en, sel0, sel1, sel2
     parameter real comp_width = 0.3e-3 from (0:inf);
 
     // VGA mirror, bias_hi edge to the gain step
-    parameter real tau_up = 9.86159e-11 from (0:inf);
-    parameter real tau_down = 8.75639e-11 from (0:inf);
+    parameter real tau_up = 9.07334e-11 from (0:inf);
+    parameter real tau_down = 7.57668e-11 from (0:inf);
 
     // test taps, volts over rep_e
     parameter real tap0 = 0.0568266;

@@ -93,11 +93,11 @@ def band(values, improvements, floor):
 
 def plot_levels(runs, out):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for corner, (_, curves) in runs.items():
+    for number, (corner, (_, curves)) in enumerate(runs.items()):
         for mode, style in (("adaptive", "-"), ("frozen", "--")):
             _, tone, imd3 = curves[mode]
             shown = (tone >= LEVELS[0] - 0.25) & (tone <= LEVELS[1] + 0.25)
-            axis.plot(tone[shown], imd3[shown], style, label=f"{corner}, {mode}")
+            axis.plot(tone[shown], imd3[shown], style, color=f"C{number}", label=f"{corner}, {mode}")
     axis.set_xlabel("output tone level (dBm)")
     axis.set_ylabel("IMD3, worse sideband (dBc)")
     axis.grid(True, alpha=0.3)
@@ -112,8 +112,8 @@ def plot_scan(x, improvement, marks, xlabel, title, path):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(x, improvement, "o-", markersize=3)
     axis.axhline(ROW_DB, color="grey", linestyle=":", label=f"{ROW_DB:g} dB")
-    for value, label in marks:
-        axis.axvline(value, color="tab:red", linestyle="--", linewidth=0.8, label=label)
+    for (value, label), color in zip(marks, ("tab:red", "tab:grey")):
+        axis.axvline(value, color=color, linestyle="--", linewidth=0.8, label=label)
     axis.set_xlabel(xlabel)
     axis.set_ylabel("IMD3 improvement (dB)")
     axis.grid(True, alpha=0.3)

@@ -651,3 +651,14 @@ of the gap is in the frozen case, which the model makes 1.9 dB more linear (-44.
 -43.1 dBc), and moving the model's trip point by 4 mV, its lags by half or its decay slew by 30%
 moves the improvement by at most 0.6 dB. The ramp that the chain is fitted from is quasi-static,
 so the bias nodes' own response to a 100 MHz envelope is the likely cause. This is not fixed.
+
+**Comparator chatters at release at slow_hot.** The first run of the model at every corner failed
+at slow_hot on the comparator's delay (57.7 ns), because the static run's slow ramp (1 mV/ns on
+comp_in through 1 kohm) released the comparator three times: cmp fell at 94.49 ns, rose at
+95.37 ns and fell again at 96.11 ns. The probe showed rep_e dropping by 2.0 mV and rising by
+3.3 mV within a nanosecond of the first fall, and comp_in kicked by about 1 mV, so v_det over
+rep_e crossed the release level at 93.62, 95.09 and 96.66 ns on a falling ramp. The fit now
+takes the comparator's delays and the mirror's lags from the fast ramp's edges, which are clean
+at every corner. The kick on rep_e at the comparator's edge is left to the detector and
+comparator, and is not fixed here. In the loop v_det is driven by the sense follower rather than
+through 1 kohm, so this run overstates it.
