@@ -645,12 +645,13 @@ optimizer's own stop. At slow_cold the attack then sits on its bound with 2.0 mV
 fit is unchanged (0.10 ns, 3.5 mV rms).
 
 **Model and transistors part at -4 dBm tones.** Against the two-tone deck at other tone levels
-(benches/model/twotone_level.sp at tt, extracted core), the model of commit 674d6ac agrees at
-+1 dBm (improvement 2.01 dB against 1.74 dB) but not at -4 dBm (-10.2 dB against -7.3 dB). Most
-of the gap is in the frozen case, which the model makes 1.9 dB more linear (-44.9 against
--43.1 dBc), and moving the model's trip point by 4 mV, its lags by half or its decay slew by 30%
-moves the improvement by at most 0.6 dB. The ramp that the chain is fitted from is quasi-static,
-so the bias nodes' own response to a 100 MHz envelope is the likely cause. This is not fixed.
+(benches/model/twotone_level.sp at tt, extracted core), the model fitted at tt by commit 3317e3b
+agrees at +1 dBm (improvement 2.00 dB against 1.74 dB) but not at -4 dBm (-10.2 dB against
+-7.3 dB). Most of the gap is in the frozen case, which the model makes 1.9 dB more linear (-44.9
+against -43.1 dBc), and moving the model's trip point by 4 mV, its lags by half or its decay slew
+by 30% moves the improvement by at most 0.6 dB. The ramp that the chain is fitted from is
+quasi-static, so the bias nodes' own response to a 100 MHz envelope is the likely cause. This is
+not fixed.
 
 **Comparator chatters at release at slow_hot.** The first run of the model at every corner failed
 at slow_hot on the comparator's delay (57.7 ns), because the static run's slow ramp (1 mV/ns on
