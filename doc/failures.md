@@ -712,3 +712,63 @@ adjustment of 0.3), global routing took 125 s of CPU and detailed routing 170 s,
 52 s, and the flow took 3 min 57 s against 2 min 3 s on two threads. Slack, violations and cell
 count stayed within 11 ps and 2 cells of the project's run, so the project's tracks were kept to
 hold the flow's share of a CI run down.
+
+## Model
+
+**Test taps read before they settled.** The first fit of the taps stepped the select code every
+5 ns in one transient with force_en high. At tt, v_det over rep_e was still moving by tens of
+millivolts within each code (tap 0 read 57.5 mV 1 ns into its window and 83.3 mV at its end),
+because the mux's series NMOS switches charge the 150 fF hold capacitor and the comparator's input
+with a time constant of several nanoseconds. The taps are now read from one operating point a code
+(benches/model/taps.sp), where v_det has no DC path but the selected tap.
+
+**Detector decay is a slew, not a lag.** An exponential decay fitted the default-bias chain run at
+tt with 7.1 mV rms (attack 43 ps, decay 1.97 ns). The probe of v_det over rep_e after the drop from
++9 dBm to -16 dBm showed a straight fall of about 130 mV/ns down to the law, which is the sink's
+constant current discharging the hold capacitor. The model's decay is now a slew joined to the
+attack lag by a tanh, and the same run fits with 3.5 mV rms (attack 0.10 ns, decay 132.5 mV/ns).
+
+**Detector creeps after an attack.** What is left of that 3.5 mV sits after a step to +2.5 dBm,
+where v_det still rises by about 3 mV over the next nanosecond, and on the ramp near 0 dBm, where
+the fitted law reads 3 to 4 mV (about 0.3 dB) below the run. The slow part is most likely the
+sense base's bias, which settles through its 10 kohm feed. The model has no state for it, so its
+trip point is late by that much on a rising envelope.
+
+**Frozen IMD3 off by the chain fit's shape.** With a Rapp curve and a two-term AM-PM, the model at
+tt gave 7.89 dB of improvement at -1 dBm tones (frozen -35.4 dBc, adaptive -43.3 dBc, against
+-36.4 and -46.0 dBc on transistors). Setting the fitted gain of each bias state against the chain
+runs showed the Rapp curve 0.1 dB off near 0 dBm of output and the AM-PM missing a phase lead of
+about 0.4 degrees that the chain builds up between -12 and -6 dBm and loses again above +2 dBm. A
+fitted step between the states was already within 0.013 dB of the runs at every level. The AM-AM
+now carries terms in u^2, u^4 and u^6 (largest error 0.035 dB) and the AM-PM a low-level term with
+its own knee (largest error 0.19 degrees), and the same block runs give 9.54 dB (frozen -36.4 dBc,
+adaptive -45.9 dBc).
+
+**Detector fit stopped at slow_cold.** The first run of the model at every corner failed at
+slow_cold with the detector fit out of function evaluations. The fit had driven the attack lag to
+2.6 ps, against a lower bound of 1 ps, where the hold node follows each period's law at once and
+the cost has no slope in that parameter, so it wandered there for two minutes of CPU with 2.0 mV
+rms already reached. The attack lag is now bounded at 10 ps, below the 35.7 ps carrier period that
+the fit resolves, and the fit is judged by its error (at most 6 mV rms) rather than by the
+optimizer's own stop. At slow_cold the attack then sits on its bound with 2.0 mV rms, and at tt the
+fit is unchanged (0.10 ns, 3.5 mV rms).
+
+**Model and transistors part at -4 dBm tones.** Against the two-tone deck at other tone levels
+(benches/model/twotone_level.sp at tt, extracted core), the model fitted at tt by commit 3317e3b
+agrees at +1 dBm (improvement 2.00 dB against 1.74 dB) but not at -4 dBm (-10.2 dB against
+-7.3 dB). Most of the gap is in the frozen case, which the model makes 1.9 dB more linear (-44.9
+against -43.1 dBc), and moving the model's trip point by 4 mV, its lags by half or its decay slew
+by 30% moves the improvement by at most 0.6 dB. The ramp that the chain is fitted from is
+quasi-static, so the bias nodes' own response to a 100 MHz envelope is the likely cause. This is
+not fixed.
+
+**Comparator chatters at release at slow_hot.** The first run of the model at every corner failed
+at slow_hot on the comparator's delay (57.7 ns), because the static run's slow ramp (1 mV/ns on
+comp_in through 1 kohm) released the comparator three times: cmp fell at 94.49 ns, rose at
+95.37 ns and fell again at 96.11 ns. The probe showed rep_e dropping by 2.0 mV and rising by
+3.3 mV within a nanosecond of the first fall, and comp_in kicked by about 1 mV, so v_det over
+rep_e crossed the release level at 93.62, 95.09 and 96.66 ns on a falling ramp. The fit now
+takes the comparator's delays and the mirror's lags from the fast ramp's edges, which are clean
+at every corner. The kick on rep_e at the comparator's edge is left to the detector and
+comparator, and is not fixed here. In the loop v_det is driven by the sense follower rather than
+through 1 kohm, so this run overstates it.
