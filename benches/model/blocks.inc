@@ -2,7 +2,8 @@
 * The wiring and wire loads are those of the kalvar top, with three changes: the
 * comparator's input (comp_in) and the glue's cmp input (glue_cmp) are ports, so a
 * deck can close the loop or drive either side, and the detector's test controls are
-* ports while the glue's tied-low test outputs go to their own nodes.
+* ports while the glue's test outputs go to their own nodes, with the sequencer's
+* side of the glue held low as in reset.
 .subckt model_blocks rf_in rf_out vcc vdd vss pd adapt_en force_en sel0 sel1 sel2 sel3 comp_in v_det glue_cmp cmp bias_hi
 
 * signal path
@@ -18,7 +19,8 @@ Xcmp  comp_in v_trip v_rel cmp vdd vss iref_cmp pdb_int comp
 
 * bias and logic, the sequencer's tied outputs left on their own nodes
 Xbias vcc vdd vss pd_int pdb_int iref_vga iref_pa iref_det iref_lad iref_cmp bias
-Xglue pd adapt_en vss vss glue_cmp bias_hi bias_lo pd_int pdb_int gclk tie_force tie_sel0 tie_sel1 tie_sel2 tie_sel3 tie_scan vdd vss glue
+Xglue pd adapt_en vss vss glue_cmp bias_hi bias_lo pd_int pdb_int gclk seq_enable
++ vss vss vss vss vss vss glue_force glue_sel0 glue_sel1 glue_sel2 glue_sel3 glue_scan vdd vss glue
 
 * wires between blocks
 Xw_rfin   rf_in    vss cparasitic c=15f

@@ -1,5 +1,6 @@
 Kalvar two-tone IMD3 at a chosen tone level, adaptive and frozen bias
 .include ../../cells/kalvar.spice
+.model seq_logic d_cosim(simulation="$ROOT/build/seq/kalvar_seq_cosim.so" delay=10p)   ; the sequencer, built by make seq
 
 * output level of each tone in dBm, set with --at tone_dbm=...
 .param tone_dbm=-1
