@@ -99,13 +99,64 @@ def spectrum(build, out):
     plt.close(figure)
 
 
+def logged_figures(folder):
+    """The name = number lines of a run's post log."""
+    found = {}
+    with open(os.path.join(folder, "post.log")) as handle:
+        for line in handle:
+            name, equals, value = line.partition("=")
+            if equals:
+                try:
+                    found[name.strip()] = float(value)
+                except ValueError:
+                    continue
+    return found
+
+
+def imd3_levels(build, out):
+    """IMD3 against output tone level at tt, the model's curves and the transistor points."""
+    sweep = os.path.join(build, "kalvar.sim.model_corners", "spec", "model_corners", "tt", "sweep.csv")
+    if not os.path.isfile(sweep):
+        raise MeasurementError(f"{sweep} is missing: run make sweeps first")
+    rows = [line.strip().split(",") for line in open(sweep).readlines()[1:] if line.strip()]
+    points = [os.path.join(build, "kalvar.sim.twotone", "spec", "twotone", "tt")]
+    levels = os.path.join(build, "kalvar.sim.twotone_level", "spec", "twotone_level")
+    if not os.path.isdir(levels):
+        raise MeasurementError(f"{levels} is missing: run make imd3-levels first")
+    points += [os.path.join(levels, name) for name in sorted(os.listdir(levels))]
+
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for mode, colour in (("adaptive", "C0"), ("frozen", "C1")):
+        curve = np.array([[float(row[2]), float(row[3])] for row in rows if row[0] == mode])
+        if curve.size == 0:
+            raise MeasurementError(f"{sweep} has no {mode} rows")
+        axis.plot(curve[:, 0], curve[:, 1], colour, label=f"model, {mode}")
+        tones, imd3 = [], []
+        for folder in points:
+            found = logged_figures(folder)
+            try:
+                tones.append(0.5 * (found[f"tone_low_{mode}_dbm"] + found[f"tone_high_{mode}_dbm"]))
+                imd3.append(found[f"imd3_{mode}_dbc"])
+            except KeyError as error:
+                raise MeasurementError(f"{folder} printed no {error.args[0]}") from None
+        axis.plot(tones, imd3, colour + ("o" if mode == "adaptive" else "s"), label=f"transistors, {mode}")
+    axis.set_xlabel("output tone level (dBm)")
+    axis.set_ylabel("IMD3, worse sideband (dBc)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("IMD3 against tone level, typical corner, tones 100 MHz apart", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "imd3_levels.png"))
+    plt.close(figure)
+
+
 def main():
     if len(sys.argv) != 3:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         sys.exit(2)
     build, out = sys.argv[1:]
     os.makedirs(out, exist_ok=True)
-    for plot in (sparameters, compression, spectrum):
+    for plot in (sparameters, compression, spectrum, imd3_levels):
         print(f"plots: {plot.__name__}", flush=True)
         plot(build, out)
 
