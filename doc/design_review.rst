@@ -265,5 +265,12 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
      - A doubled gain step (0.37 to 0.74 dB) stays in the band that DR1 calls best and moves
        gain by 0.4 dB against a 9 dB row, so no gating row would catch it.
      - medium
-     - Gating rows on the gain step, each named by an entry of the planted circuit fault.
-     - model fault *not built*; the vga configuration's ``gain_step`` row (0.3 to 0.7 dB)
+     - The model's gain-step sweep at tt keeps at least 6 dB of IMD3 improvement at -1 dBm
+       tones for steps of 0.348 to 0.888 dB (make sweeps). Two gating project rows hold the step
+       to that band: ``gain_step`` on sparam.gain_step_db at every corner, and
+       ``model_gain_step`` on the model bench's fitted step at tt. The planted circuit fault
+       draws the VGA's trim capacitor at twice its side, which took the step to 1.25 dB on
+       sparam and on the model's fit at tt (single runs of each outside CI), and each row is
+       named by one entry of that fault.
+     - the faults ``trim_doubled_sparam`` and ``trim_doubled_model``; the vga configuration's
+       ``gain_step`` row (0.3 to 0.7 dB)
