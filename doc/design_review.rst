@@ -266,7 +266,7 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
        gain by 0.4 dB against a 9 dB row, so no gating row would catch it.
      - medium
      - The model's gain-step sweep at tt keeps at least 6 dB of IMD3 improvement at -1 dBm
-       tones for steps of 0.348 to 0.888 dB (make sweeps). Two gating project rows hold the step
+       tones for steps of 0.346 to 0.879 dB (make sweeps at commit 6e073a5). Two gating project rows hold the step
        to that band: ``gain_step`` on sparam.gain_step_db at every corner, and
        ``model_gain_step`` on the model bench's fitted step at tt. The planted circuit fault
        draws the VGA's trim capacitor at twice its side, which took the step to 1.25 dB on
