@@ -4,7 +4,9 @@
 import os
 import sys
 
-WIDTH, HEIGHT = 600, 600
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from kalvar_meas.layout_plots import render  # noqa: E402
 
 
 def main():
@@ -18,20 +20,9 @@ def main():
             print(f"layout_picture: {path} is missing", file=sys.stderr)
             return 1
 
-    import klayout.lay as lay
-
-    # draw every level of the routed block on white, without labels
     print(f"layout_picture: {gds} -> {png}", flush=True)
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(layers)
-    view.max_hier()
-    view.zoom_fit()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-    view.save_image(png, WIDTH, HEIGHT)
+    render(gds, png, layers, (600, 600))
     return 0
 
 

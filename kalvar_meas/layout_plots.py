@@ -13,7 +13,8 @@ BLOCKS = ("vga", "det", "comp")
 WIDTH, HEIGHT = 900, 600
 
 
-def render(gds, png, layers):
+def render(gds, png, layers, size=(WIDTH, HEIGHT)):
+    """Every level of a layout on white, without grid or labels."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -24,7 +25,7 @@ def render(gds, png, layers):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, *size)
 
 
 def main():

@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 from kalvar_meas import MeasurementError  # noqa: E402
 from kalvar_meas.model import decks  # noqa: E402
 from kalvar_meas.model.fit import fit_taps, fit_thresholds  # noqa: E402
+from kalvar_meas.post.common import run  # noqa: E402
 from kalvar_meas.scan import decode, expected_taps, judge, read_word  # noqa: E402
 from kalvar_meas.waves import column, read_table  # noqa: E402
 
@@ -129,8 +130,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"seqcosim: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    run(main, "seqcosim")

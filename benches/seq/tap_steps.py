@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 
 from kalvar_meas import MeasurementError  # noqa: E402
 from kalvar_meas.model import decks  # noqa: E402
+from kalvar_meas.post.common import run  # noqa: E402
 from kalvar_meas.waves import column, read_table  # noqa: E402
 from seqcosim import block_values, environment, fill  # noqa: E402
 
@@ -77,8 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"tap_steps: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    run(main, "tapsteps")

@@ -10,7 +10,7 @@ import numpy as np
 
 from kalvar_meas import MeasurementError
 from kalvar_meas.model import chain, decks, envelope, fit, static
-from kalvar_meas.post.common import supply
+from kalvar_meas.post.common import run, supply
 from kalvar_meas.waves import report
 
 TARGET_DBM = -1.0
@@ -136,8 +136,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"model: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    run(main, "model")
