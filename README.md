@@ -48,38 +48,50 @@ Magic's finger-by-finger netlist, which `signoff/comp.toml` keeps judging (see t
 
 ## Results
 
-Every figure below comes from the CI run of commit 69cb18b (`.ci/run` on a clean clone with an
-empty HOME and CI=true, which ended with exit 0 in 33 minutes on 8 cores), except where a row
+Every figure below comes from the CI run of commit 8acb931 (`.ci/run` on a clean clone with an
+empty HOME and CI=true, which ended with exit 0 in 48 minutes on 8 cores), except where a row
 names another run. The core is simulated from its extracted layout (the detector and comparator
 through `make pex`), every other block from its schematic with estimated wire loads and junction
-areas. No figure comes from the model, which is not built yet. Rows marked project are the
+areas, and the sequencer from its RTL in Verilator through d_cosim. The model rows come from the
+Verilog-A model, fitted in the same run from block runs at tt. Rows marked project are the
 project's own, from the design reviews.
 
 | Row | Bench and figure | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
 | gain | sparam.gain_db, default bias | at least 9 dB | 27.4 | 23.8 | 21.6 | 30.5 |
 | stability_k | sparam.k_min, both states, -20 and 85 C | at least 1 | 19.9 | 48.8 | 48.8 | 8.66 |
-| stability_b1 | sparam.b1_min, both states, -20 and 85 C | at least 0 | 0.00444 | 0.00515 | 0.00515 | 0.00375 |
-| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 7.22 | 6.26 | 5.66 | 6.66 |
-| pae | p1db.pae_pct (stretch, tt) | at least 10% | 12.4 |  |  |  |
-| imd3_improvement | twotone.imd3_improvement_db (tt) | at least 6 dB | 9.63 |  |  |  |
+| stability_b1 | sparam.b1_min, both states, -20 and 85 C | at least 0 | 0.00442 | 0.00514 | 0.00514 | 0.00373 |
+| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 7.20 | 6.25 | 5.65 | 6.66 |
+| pae | p1db.pae_pct (stretch, tt) | at least 10% | 12.9 |  |  |  |
+| imd3_improvement | twotone.imd3_improvement_db (tt) | at least 6 dB | 9.68 |  |  |  |
 | function_typical | twotone.follow_errors (tt) | 0 | 0 |  |  |  |
 | function | burst.errors | 0 | 0 | 0 | 0 | 0 |
+| function_test | testmode.errors | 0 | 0 | 0 | 0 | 0 |
 | wake | wake.wake_ns | at most 50 ns | 8.78 | 13.6 | 11.9 | 6.17 |
-| trip | trip.trip_dbm | -2 to +2 dBm | -0.0641 | 0.401 | -0.27 | -0.348 |
-| trip_mismatch | trip.trip_dbm, 16 samples at tt | -2 to +2 dBm | -0.53 to 0.549 |  |  |  |
+| trip | trip.trip_dbm | -2 to +2 dBm | -0.060 | 0.428 | -0.255 | -0.354 |
+| trip_mismatch | trip.trip_dbm, 16 samples at tt | -2 to +2 dBm | -0.607 to 0.555 |  |  |  |
 | pq | power.pq_mw (tt) | at most 55 mW | 38.2 |  |  |  |
-| ipd | power.ipd_ua, tclk at 50 MHz (fast_hot) | at most 20 uA |  |  |  | 5.45 |
-| hysteresis | trip.hysteresis_db (project) | at least 0.5 dB | 1.14 | 1.62 | 1.44 | 1.04 |
-| hysteresis_mismatch | trip.hysteresis_db, 16 samples at tt (project) | at least 0.5 dB | 1.07 to 1.21 |  |  |  |
-| wake_end_gain | wake.gain_end_error_db (project) | at most 1 dB | 0.204 | 0.271 | 0.258 | 0.135 |
-| loop_ready | ready.ready_ns (project) | at most 50 ns | 39.6 | 38.3 | 49.7 | 36.3 |
-| loop_lag | twotone.loop_lag_ns (project, tt) | at most 0.6 ns | **0.7** |  |  |  |
-| imd3_margin | twotone.imd3_improvement_db (project stretch, tt) | at least 7.5 dB | 9.63 |  |  |  |
-| gain_mismatch | sparam.gain_db, 16 samples at tt (project) | at least 9 dB | 25.6 to 27.9 |  |  |  |
-| gain_step_spread | sigma of sparam.gain_step_db, 16 samples (project stretch) | at most 0.05 dB | 0.0112 |  |  |  |
-| phase_step_spread | sigma of sparam.phase_step_deg, 16 samples (project stretch) | at most 0.3 deg | 0.0773 |  |  |  |
-| startup | startup.settle_ns | at most 1000 ns | 2.08 | 10.1 | 10.9 | 0.144 |
+| ipd | power.ipd_ua, tclk at 50 MHz (fast_hot) | at most 20 uA |  |  |  | 5.49 |
+| startup | startup.settle_ns | at most 1000 ns | 1.76 | 10.1 | 10.5 | 0.132 |
+| seq_bench | seqsim.failures (21 cases and the reset test) | 0 | 0 |  |  |  |
+| seq_cosim | seqcosim.failures | 0 | 0 |  |  |  |
+| seq_setup | seqflow.setup_slack_ns, slow and fast corners, 5% derate | at least 0 ns | 8.72 |  |  |  |
+| seq_hold | seqflow.hold_slack_ns, slow and fast corners, 5% derate | at least 0 ns | 0.117 |  |  |  |
+| seq_route | seqflow.violations | 0 | 0 |  |  |  |
+| model_imd3_improvement | model.imd3_improvement_db (stretch, tt) | at least 6 dB | 9.64 |  |  |  |
+| model_imd3_best | model.imd3_improvement_best_db (stretch, tt) | at least 10 dB | 10.3 |  |  |  |
+| model_agreement_db | goal, model against twotone at tt | at most 2 dB | 0.036 |  |  |  |
+| hysteresis | trip.hysteresis_db (project) | at least 0.5 dB | 1.07 | 1.58 | 1.37 | 0.965 |
+| hysteresis_mismatch | trip.hysteresis_db, 16 samples at tt (project) | at least 0.5 dB | 1.00 to 1.12 |  |  |  |
+| wake_end_gain | wake.gain_end_error_db (project) | at most 1 dB | 0.204 | 0.261 | 0.238 | 0.135 |
+| loop_ready | ready.ready_ns (project) | at most 50 ns | 38.6 | 37.4 | 48.5 | 35.6 |
+| loop_lag | twotone.loop_lag_ns (project, tt) | at most 0.6 ns | **0.705** |  |  |  |
+| imd3_margin | twotone.imd3_improvement_db (project stretch, tt) | at least 7.5 dB | 9.68 |  |  |  |
+| gain_step | sparam.gain_step_db (project) | 0.346 to 0.879 dB | 0.473 | 0.515 | 0.512 | 0.456 |
+| model_gain_step | model.gain_step_db (project, tt) | 0.346 to 0.879 dB | 0.478 |  |  |  |
+| gain_mismatch | sparam.gain_db, 16 samples at tt (project) | at least 9 dB | 25.6 to 28.0 |  |  |  |
+| gain_step_spread | sigma of sparam.gain_step_db, 16 samples (project stretch) | at most 0.05 dB | 0.0114 |  |  |  |
+| phase_step_spread | sigma of sparam.phase_step_deg, 16 samples (project stretch) | at most 0.3 deg | 0.0767 |  |  |  |
 | startup_slow_ramp | startup.settle_slow_ramp_ns (project) | at most 1000 ns | 0 | 0 | 0 | 0 |
 | bias_core_margin | bias_loop.phase_margin_deg (project) | at least 45 deg | 86.7 | 86.9 | 87.2 | 85.7 |
 | bias_ladder_margin | bias_loop.vbe_phase_margin_deg (project) | at least 45 deg | 64.9 | 75.7 | 70.1 | 54.6 |
@@ -87,18 +99,19 @@ project's own, from the design reviews.
 | domain_vce | domain.hbt_vce_max_v (project) | at most 1.6 V | 1.5 | 1.45 | 1.45 | 1.55 |
 | domain_vcb | domain.hbt_vcb_max_v (project) | at most 5.1 V | 1.5 | 1.45 | 1.45 | 1.55 |
 
-The bold figures miss their limits and stand in `signoff/pending`. The rows of the test mode, the
-sequencer and the model have no figure yet, because those parts are not built.
+The bold figure misses its limit and stands in `signoff/pending`. The four planted faults were
+all caught in that run: the pd polarity swap in the glue (ipd), the sequencer's hysteresis test
+one tap short (seq_bench), and the VGA's trim capacitor drawn at twice its side, which fails both
+gain_step and model_gain_step. The comparator's gate swap in its layout is caught by LVS in
+`signoff/comp.toml`.
 
 The drawn blocks, from their own configurations in the same run (the VGA and the comparator on
-Magic's netlists, the detector on its reduced netlist). The vga row comes from a later `signoff run
-signoff/vga.toml` outside CI, after its deck's stand-in for the glue gate was changed from the
-old inverter to the NOR that the glue now has (0.435 to 0.469 dB in the CI run with the inverter):
+Magic's netlists, the detector on its reduced netlist):
 
 | Block | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Area | Wiring |
 |---|---|---|---|---|---|---|---|---|
 | vga | step.gain_step_db | 0.3 to 0.7 dB | 0.476 | 0.514 | 0.511 | 0.463 | 6115 um2 | 70 fF |
-| det | law.det_0dbm_mv | 80 to 120 mV | 101.4 | 105.3 | 94.8 | 96.4 | 36647 um2 | 2196 fF |
+| det | law.det_0dbm_mv | 80 to 120 mV | 101.7 | 105.7 | 95.4 | 96.6 | 38996 um2 | 1786 fF |
 | comp | delay.delay_ns | at most 0.3 ns | **0.42** | **0.56** | **0.56** | **0.40** | 13997 um2 | 974 fF |
 
 Other figures at tt, from the same run unless named:
@@ -107,79 +120,88 @@ Other figures at tt, from the same run unless named:
 |---|---|---|
 | S21 at 28 GHz, maximum bias / gain step / phase step | 27.86 dB / 0.473 dB / 1.59 degrees (lead) | sparam |
 | S11 / S22 at 28 GHz, default bias | -23.9 dB / -4.0 dB | sparam |
-| Loss of match_in / match_mid / match_out | 5.79 / 0.96 / 0.40 dB | sparam |
-| Impedance at the PA collector | 33.3 + j27.2 ohm (55.5 ohm in parallel form) | sparam |
-| Output P1dB, adaptive / frozen bias (make compression at 465c881) | 7.16 / 6.50 dBm | compression |
-| Peak Vce at P1dB: VGA bottom / top, PA bottom / top | 0.71 / 0.83 / 0.73 / 1.55 V | p1db |
-| Peak Vce 3 dB beyond P1dB, PA top, tt / fast_hot | 1.72 / 1.71 V (the model's vce_max is 1.6 V) | p1db |
-| IMD3, frozen / adaptive, worse sideband | -36.4 / -46.0 dBc | twotone |
-| Output tones, adaptive run | -1.02 / -0.98 dBm | twotone |
-| Release / hysteresis | -1.20 dBm / 1.14 dB | trip |
-| Supply currents, vcc / vdd | 20.4 / 6.39 mA | power |
-| Power-down current at fast_hot with tclk at 50 MHz, test_en low / high | 5.45 / 5.28 uA | power |
-| Start-up: 100 ns ramp / 1 ms ramp / pd released after the ramp | 2.1 / 0 / 18.3 ns | startup |
+| Output P1dB, adaptive / frozen bias (make compression at 253583d) | 7.20 / 6.49 dBm | compression |
+| Peak Vce at P1dB / 3 dB beyond, PA top, fast_hot | 1.49 / 1.70 V (the kit's vce_max is 1.6 V) | p1db |
+| IMD3, frozen / adaptive, worse sideband | -36.4 / -46.1 dBc | twotone |
+| IMD3 improvement at tt, slow_cold, slow_hot, fast_hot (make imd3-corners at 253583d) | 9.68 / 3.47 / 3.60 / 3.43 dB | twotone |
+| IMD3 improvement at -4 / +1 dBm tones, transistors (make imd3-levels at 253583d) / model (make sweeps at 6e073a5) | -7.24 / 1.71 dB, -10.24 / 1.99 dB | twotone_level, model |
+| Release / hysteresis | -1.13 dBm / 1.07 dB | trip |
+| Test mode word, tt | 1 1 1000 1 0101 1 1 (trip tap 8, release tap 5, pass) | testmode |
+| Model fit: comparator delay rise / fall, mirror lag rise / fall | 0.430 / 0.402 ns, 0.209 / 0.175 ns | model |
+| Power-down current at fast_hot with tclk at 50 MHz | 5.49 uA | power |
 
-The trip, wake and burst decks take a largest step of 2 ps. At tt against 1 ps, this moved the trip
-from 0.26 to 0.18 dBm and the wake from 9.88 to 10.06 ns, left the burst without errors, and took
-about 55% of the CPU time (runs of the first circuit with the wide trip ramp). The transient itself
-loses about 0.2 dB of 28 GHz amplitude at 2 ps, which makes the wake row slightly pessimistic.
+The trip, wake and burst decks take a largest step of 2 ps, checked against 1 ps at tt on the first
+circuit. The test-mode deck runs at the default reltol of 1e-3, which holds its taps to about
+0.3 mV against their 7 mV steps. The datasheet, `doc/datasheet.md`, gives the figures per corner
+and the tester procedure.
 
 ## CPU time
 
 The wall time of each run in that CI run, one ngspice run a core with eight sharing the machine,
-stands for its CPU time. Summed over each bench's runs:
+stands for its CPU time (the model bench runs two block simulations at once, and the sequencer's
+flow two threads). Summed over each bench's runs:
 
 | Bench | Runs | Seconds in all | Longest run (s) |
 |---|---|---|---|
-| trip | 20 | 5514 | 324 |
-| burst | 4 | 2470 | 663 |
-| p1db | 4 | 1895 | 484 |
-| wake | 4 | 1425 | 368 |
-| startup | 4 | 780 | 233 |
-| twotone | 1 | 757 | 757 |
-| sparam | 28 | 417 | 40 |
-| ready | 4 | 201 | 55 |
-| bias_loop | 4 | 121 | 39 |
-| power | 2 | 109 | 56 |
-| domain | 4 | 22 | 6 |
-| all | 79 | 13710 | |
+| trip | 20 | 8680 | 470 |
+| burst | 4 | 3028 | 872 |
+| p1db | 4 | 2346 | 606 |
+| wake | 4 | 1781 | 504 |
+| testmode | 4 | 1312 | 377 |
+| twotone | 1 | 841 | 841 |
+| startup | 4 | 774 | 201 |
+| sparam | 28 | 470 | 66 |
+| model | 1 | 207 | 207 |
+| seqflow | 1 | 162 | 162 |
+| ready | 4 | 160 | 43 |
+| power | 2 | 139 | 71 |
+| bias_loop | 4 | 89 | 26 |
+| seqcosim | 1 | 43 | 43 |
+| domain | 4 | 15 | 5 |
+| seqsim | 1 | 0 | 0 |
+| all | 87 | 20049 | |
 
-The whole `signoff run` of signoff/kalvar.toml took 1865 seconds of wall time, and the block
-configurations ran alongside it. A whole-circuit 28 GHz transient costs about 6 to 9 ms of CPU a
-simulated picosecond with a 1 ps largest step on the schematic core; the extracted detector and
-comparator add about 40% after `make pex` (about 125% without it).
+The `signoff run` of signoff/kalvar.toml took 2600 seconds for its rows and 206 seconds for its
+faults, and the block configurations ran alongside it. The whole CI run took 48 minutes, over the
+45 minutes that it is kept to: the runs are queued in the order of the rows, so the burst runs
+start behind the 20 trip runs, and each 28 GHz run took about a quarter longer than the same run
+alone on the machine (wake at tt: 445 s in CI, 352 s alone).
 
-The plots in `doc/plots/` are drawn by `make plots` (`kalvar_meas/plots.py`) and `make
-layout-plots` (`kalvar_meas/layout_plots.py`). The S-parameter and two-tone plots come from the CI
-run named above, the compression plot from `make compression` at commit 465c881 (adaptive and
-frozen bias on the extracted core, before the glue's NOR and the power-down fixes, which change
-neither bias state), and the layout pictures from the layout scripts of this commit.
+The plots in `doc/plots/` are drawn by `make plots` (`kalvar_meas/plots.py`), `make sweeps`
+(`kalvar_meas/model/sweeps.py`), `make seqflow` (`flow/layout_picture.py`) and `make layout-plots`
+(`kalvar_meas/layout_plots.py`). The S-parameter plot comes from `signoff sim` at commit d69fc8e,
+the two-tone and compression plots from `make imd3-corners` and `make compression` at 253583d, the
+IMD3-against-level plot from `make sweeps` at 6e073a5 and `make imd3-levels` at 253583d, all on
+the netlist of the CI run, and the layout pictures from the layout scripts of this commit.
 
 ![S-parameters](doc/plots/sparameters.png)
 ![Compression](doc/plots/compression.png)
 ![Two-tone spectrum](doc/plots/twotone.png)
+![IMD3 against tone level](doc/plots/imd3_levels.png)
 ![VGA layout](doc/plots/layout_vga.png)
 ![Detector layout](doc/plots/layout_det.png)
 ![Comparator layout](doc/plots/layout_comp.png)
+![Routed sequencer](doc/plots/seq_layout.png)
 
 ## Open items
 
-Everything that is not met or not built stands in `signoff/pending`, which `make check` prints.
-The main ones are:
+Everything that is not met stands in `signoff/pending`, which `make check` prints. The main ones
+are:
 
-- The loop lag is 0.70 ns at tt against the 0.6 ns of the loop budget, and the comparator takes 0.40
-  to 0.56 ns extracted against its 0.3 ns share. Both stand with their best figures and the attempts
-  recorded in the design failures.
-- The loop is ready 49.7 ns after the pd edge at slow_hot, against 50 ns. The comparator's kick
-  canceller steps its reference when it wakes, and the threshold then settles with a time constant
-  near 7 ns.
+- The loop lag is 0.705 ns at tt against the 0.6 ns of the loop budget, and the comparator takes
+  0.40 to 0.56 ns extracted against its 0.3 ns share. Both stand with their best figures and the
+  attempts recorded in the design failures.
+- The IMD3 improvement is 9.68 dB at tt, where the specification sets it, but 3.4 to 3.6 dB at the
+  other three corners (make imd3-corners), and the model shows the same. No row is set there.
+- The loop is ready 48.5 ns after the pd edge at slow_hot, against 50 ns. The ready bench was not
+  run over the mismatch samples.
 - The threshold v_trip - rep_e rises by about 5 mV (0.3 dB) in the first envelope period of a burst
-  at slow_cold. The bias cell's ladder current holds, so the cause lies on the detector and
-  comparator side of the taps.
+  at slow_cold, and at slow_hot the comparator chattered once on the model bench's slow release
+  ramp (design failures, Model). Both lie on the detector and comparator side of the taps.
 - The comparator lets cmp go high while vdd passes 0.87 to 0.90 V on a slow supply ramp at
   slow_cold.
-- The test mode, the sequencer with its benches and flow, the Verilog-A model, the datasheet and the
-  model and logic faults are not built.
+- The crossed corners (`make crossed`) were not rerun on the extracted core.
+- The CI run takes 48 minutes against the 45 it is kept to (see CPU time).
 
 ## Commands
 

@@ -1,0 +1,214 @@
+# Kalvar datasheet
+
+Kalvar is a 28 GHz two-stage SiGe driver amplifier for the transmit element of a phased-array
+radio, delivered as a hard macro on IHP SG13G2. A variable-gain cascode drives a class AB cascode
+output stage between 50 ohm ports. A detector senses the output envelope, and one comparator with
+hysteresis switches the first stage's bias from its default to its maximum current when the output
+rises above 0 dBm. The first stage then gains about half a decibel while the output stage
+compresses, so the third-order intermodulation of the cascade falls by about 9 dB near
+compression. The bias follows a 100 MHz envelope. The macro powers down between bursts, wakes
+within 15 ns, and checks its own loop in a test mode that needs no RF source.
+
+Every figure here names the run that made it and the netlist it was simulated on. Unless a table
+says otherwise, the figures come from the CI run of commit 8acb931 (`.ci/run` on a clean clone), with
+the VGA, detector and comparator simulated from their extracted layouts and every other block from
+its schematic with estimated wire loads. Figures marked model come from the Verilog-A envelope
+model, fitted at the same corner from block runs on the transistors.
+
+## Pins
+
+| Pin | Domain | Direction | Function |
+|---|---|---|---|
+| rf_in | RF | input | 50 ohm, DC-blocked inside the macro |
+| rf_out | RF | output | 50 ohm, DC-blocked inside the macro |
+| vcc | supply | | RF supply, 1.5 V, HBTs, resistors and capacitors only |
+| vdd | supply | | logic supply, 1.2 V, every MOS device |
+| vss | ground | | common ground |
+| pd | vdd logic | input | high: power-down |
+| adapt_en | vdd logic | input | high: the comparator sets the first stage's bias; low: bias frozen at default |
+| test_en | vdd logic | input | high: test mode, the sequencer runs; low: sequencer held in reset |
+| tclk | vdd logic | input | test clock up to 50 MHz, gated inside unless test_en is high and pd low |
+| scan_out | vdd logic | output | pass word of the test mode |
+
+The logic inputs switch at half of vdd. In power-down every other input may take any level, and
+tclk may keep running.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vcc | 1.45 | 1.5 | 1.55 | V |
+| vdd | 1.08 | 1.2 | 1.32 | V |
+| Ambient temperature | -20 | 27 | 85 | C |
+| Source and load impedance | | 50 | | ohm |
+| tclk frequency | | 50 | 50 | MHz |
+
+The corners of the tables are tt (typical process, 1.2 V, 1.5 V, 27 C), slow_cold (slow process
+and worst-case passives and HBTs, 1.08 V, 1.45 V, -20 C), slow_hot (the same at 85 C) and fast_hot
+(fast process and best-case passives and HBTs, 1.32 V, 1.55 V, 85 C).
+
+## Absolute limits
+
+The limits below are the kit's device ratings that the design is held to. The macro has not been
+characterised beyond them, and no input power limit has been simulated.
+
+| Parameter | Limit | Held where |
+|---|---|---|
+| HBT collector-emitter voltage, open base (npn13G2 vce_max) | 1.6 V | every HBT at the operating point and in power-down (domain bench); the output stage's top devices exceed it 3 dB beyond P1dB, see below |
+| HBT reverse collector-base voltage (npn13G2 vbc_max) | 5.1 V | every HBT (domain bench) |
+| MOS terminal above vdd | 0 mV | every MOS device (domain bench) |
+
+## Test mode and the tester procedure
+
+In test mode the macro checks its adaptive loop without an RF source. The sequencer connects one
+tap of the detector's ladder at a time to the detector node in place of the sense follower, so the
+comparator sees a DC level that stands for a known output power. Tap k stands for
+-3.75 + 0.5 k dBm at rf_out (k = 0 to 15), so the rising threshold at 0 dBm lies between taps 7
+and 8, and the release threshold near -1 dBm between taps 5 and 6. The sequencer steps the taps
+from 0 up to 15 and back down to 0, six tclk periods a tap. It samples cmp and bias_hi through
+two-flop synchronisers on the fourth and fifth clocks of each tap, and judges the tap only if both
+samples agree. It latches the first tap of the up sweep judged high (trip) and the first tap of the
+down sweep judged low after one judged high (release), each with a found flag, and then shifts a
+13-bit word out on scan_out.
+
+To run the test:
+
+1. Apply vcc and vdd, terminate rf_in and rf_out in 50 ohm (no RF is needed), and hold pd low,
+   adapt_en high and test_en low. adapt_en must be high, because the bias bit checks that the
+   first stage's bias follows the comparator.
+2. Wait at least 100 ns after pd falls, so that the bias and the ladder have settled.
+3. Run tclk at up to 50 MHz and raise test_en while tclk is low.
+4. Count the rising edges of tclk from the first one after test_en rises, which is edge 1. Bit b
+   of the word (b = 0 to 12) is driven on scan_out after edge 196 + b and holds until the next
+   rising edge, so strobe it at the falling edge that follows. scan_out is low before edge 196 and
+   after edge 209.
+5. Lower test_en to end the test. It resets the sequencer, which also returns the detector to its
+   sense follower.
+
+| Bit | Field | Meaning |
+|---|---|---|
+| 0 | start | always 1 |
+| 1 | trip found | the comparator tripped on the up sweep |
+| 2 to 5 | trip tap | most significant bit first |
+| 6 | release found | the comparator released on the down sweep |
+| 7 to 10 | release tap | most significant bit first |
+| 11 | bias bit | bias_hi equalled cmp at every tap, and each tap's two samples agreed |
+| 12 | pass bit | set by the sequencer by the rules below |
+
+The pass bit is set when both found flags and the bias bit are set, the trip tap is 4 to 11 (taps
+that stand for output levels within 2 dB of 0 dBm), and the trip tap exceeds the release tap by at
+least 2, which a comparator without hysteresis fails. A die passes when the start bit and the pass
+bit are both 1. The trip tap of a healthy die is 7 or 8, because the rising threshold lies close to
+tap 7's level at some corners.
+
+## Performance over corners
+
+The table below comes from the CI run named above. The gain, S-parameters and stability are
+small-signal runs in both bias states; the P1dB and PAE come from a 28 GHz input ramp with
+adaptation on; the trip and release come from a slow 28 GHz ramp up and down through 0 dBm; the
+wake and loop readiness from a pd release with RF present; the power from a 1 us transient without
+RF. The IMD3 improvement row of the specification is set at tt, so CI runs the two-tone bench at
+tt alone.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Gain at 28 GHz, default bias (dB) | 27.4 | 23.8 | 21.6 | 30.5 |
+| Gain step to maximum bias (dB) | 0.47 | 0.52 | 0.51 | 0.46 |
+| S11, default bias (dB) | -23.9 | -19.4 | -15.8 | -22.3 |
+| S22, default bias (dB) | -4.0 | -3.6 | -3.5 | -4.5 |
+| Least Rollett k, 0.1 to 110 GHz | 27.59 | 48.80 | 84.74 | 17.14 |
+| Output P1dB, adaptive bias (dBm) | 7.20 | 6.25 | 5.65 | 6.66 |
+| PAE at P1dB (%) | 12.9 | 13.8 | 9.2 | 7.5 |
+| IMD3 improvement at -1 dBm tones (dB) | 9.68 |  |  |  |
+| Trip, output power (dBm) | -0.06 | +0.43 | -0.25 | -0.35 |
+| Release, output power (dBm) | -1.13 | -1.15 | -1.63 | -1.32 |
+| Hysteresis (dB) | 1.07 | 1.58 | 1.37 | 0.97 |
+| Wake to gain within 1 dB (ns) | 8.8 | 13.6 | 11.9 | 6.2 |
+| Loop ready after the pd edge (ns) | 38.6 | 37.4 | 48.5 | 35.6 |
+| Quiescent power (mW) | 38.2 |  |  | 59.3 |
+| Power-down current, tclk running (uA) | 0.82 |  |  | 5.49 |
+| Test mode trip tap | 8 | 7 | 7 | 8 |
+| Test mode release tap | 5 | 4 | 4 | 5 |
+| Test mode word errors | 0 | 0 | 0 | 0 |
+
+The table was printed by `python3 -m kalvar_meas.datasheet build/signoff/kalvar/spec` in the CI
+run's folder. Over the 16 mismatch samples of that run at tt, the gain was 25.6 to 28.0 dB, the trip
+-0.61 to +0.56 dBm and the hysteresis 1.00 to 1.12 dB.
+
+### Peak collector-emitter voltage
+
+The kit rates npn13G2 at 1.6 V collector to emitter with the base open. Every bottom device is
+driven from the low DC impedance of its mirror node and every top device from a bypassed base, so
+each device can swing past its open-base rating. The table gives the largest Vce of each device
+group of the signal path at fast_hot, on the p1db bench's ramp, at output P1dB and 3 dB of input
+beyond it.
+
+| HBT | Peak Vce at P1dB (V) | Peak Vce 3 dB beyond (V) |
+|---|---|---|
+| VGA, bottom | 0.79 | 0.80 |
+| VGA, top | 0.75 | 0.76 |
+| PA, bottom | 0.80 | 0.82 |
+| PA, top | 1.49 | 1.70 |
+
+The output stage's top devices reach 1.49 V at P1dB, within the 1.6 V open-base rating, and
+1.70 V 3 dB beyond it, above the rating. The design relies on the low base impedance for swings
+beyond the open-base rating, but no breakdown model of the kit was simulated here, so continuous
+operation more than about 1 dB beyond P1dB at fast_hot is outside what this datasheet covers. The detector's followers, the mirrors and the bias cell stay
+at or below the supply (domain bench, at most 1.55 V).
+
+## Adaptive bias and IMD3
+
+With adapt_en high the comparator raises the first stage's bias when the output envelope passes
+0 dBm, and lowers it again below about -1.2 dBm. The gain step between the states is about
+0.47 dB with about 1.6 degrees of phase lead, which cancels part of the output stage's AM-AM and
+AM-PM near compression.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot | Run |
+|---|---|---|---|---|---|
+| IMD3 improvement, -1 dBm tones (dB) | 9.68 | 3.47 | 3.60 | 3.43 | `make imd3-corners` at 253583d, extracted core |
+| IMD3 frozen / adaptive, worse sideband (dBc) | -36.4 / -46.1 | -30.3 / -33.8 | -29.6 / -33.2 | -33.8 / -37.2 | same |
+| Loop lag, 0 dBm crossing to 90% of the current step (ns) | 0.71 | 1.12 | 0.99 | 0.50 | same |
+| IMD3 improvement, model (dB) | 9.64 | 3.08 | 3.55 | 3.89 | tt: the CI run; other corners: `make sweeps` at 6e073a5, each fitted at its corner |
+| Best IMD3 improvement over tone level, model (dB) | 10.3 at -1.3 dBm | 3.1 at -1.1 dBm | 6.3 at -2.6 dBm | 4.7 at -1.6 dBm | same |
+
+The specification sets the improvement at tt, where it is met with about 3.7 dB of margin. At the
+other corners the improvement is 3.4 to 3.6 dB on the transistors, and the model, fitted at each
+corner, agrees within 0.5 dB. `make imd3-corners` reports these three corners as misses of the
+IMD3 row, which the specification does not set there. The model agrees with the transistors at tt
+within 0.04 dB in the CI run (goal model_agreement_db, at most 2 dB).
+
+The improvement depends on the tone level. At tt the transistor two-tone bench gives -7.2 dB at
+-4 dBm tones, where the envelope's peaks just cross the trip point and the switching itself adds
+distortion, and 1.7 dB at +1 dBm (`make imd3-levels` at 253583d). The model gives -10.2 and 2.0
+dB there; it makes the frozen case 1.9 dB more linear than the transistors at -4 dBm, because its
+chain is fitted from a slow ramp. Its best improvement is 10.3 dB at -1.3 dBm tones.
+
+![IMD3 against tone level](plots/imd3_levels.png)
+![Model over the corners](plots/model_levels.png)
+![Model against the gain step](plots/model_gain_step.png)
+
+## Power and wake
+
+| Figure | Value | Corner |
+|---|---|---|
+| Quiescent power, both supplies (vcc 20.4 mA, vdd 6.4 mA) | 38.2 mW | tt |
+| Quiescent power, both supplies | 59.3 mW | fast_hot |
+| Power-down current, both supplies, tclk at 50 MHz | 5.49 uA | fast_hot |
+| Wake to gain within 1 dB of final | 6.2 to 13.6 ns | all four |
+| Loop threshold within 0.2 dB of final after the pd edge | 35.6 to 48.5 ns | all four |
+
+Power-down (pd high) turns off every bias current and the sequencer's clock, and leaves leakage
+only, with tclk running or not. After pd falls the gain is back within 1 dB in under 14 ns, but
+the comparator's threshold needs up to 48.5 ns (slow_hot), so the first 50 ns of a burst may see
+the bias frozen at default. The output P1dB with the bias frozen at default is 6.49 dBm at tt,
+against 7.20 dBm with adaptation on (`make compression` at 253583d).
+
+## Curves
+
+![S-parameters](plots/sparameters.png)
+![Compression, adaptive and frozen bias](plots/compression.png)
+![Two-tone spectrum](plots/twotone.png)
+![VGA layout](plots/layout_vga.png)
+![Detector layout](plots/layout_det.png)
+![Comparator layout](plots/layout_comp.png)
+![Routed sequencer](plots/seq_layout.png)
