@@ -178,8 +178,11 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
      - The trip ramp started at -2.5 dBm, so a die that tripped lower was reported at the start
        level and its release never seen (2 of 16 samples unmeasured).
      - medium
-     - The ramp runs from -5 to +3.5 dBm and back, and the post script fails a run in which cmp
-       is high before the ramp rises.
+     - The ramp runs from -4 to +2.5 dBm and back, which spans the trip row's -2 to +2 dBm with
+       0.5 dB to spare and reaches 1.6 dB of hysteresis below a trip at -2 dBm, and the post
+       script fails a run in which cmp is high before the ramp rises. (It ran from -5 to
+       +3.5 dBm until the CI run of 8acb931; the shorter ramp moved trip and release by at most
+       0.02 dB at the four corners and took about a quarter less CPU time.)
      - ``hysteresis_mismatch`` on all 16 samples; pytest case of a trip below the ramp
    * - C3
      - At slow_cold v_det rested at 0.1 mV against 22 mV on rep_e, the threshold was still

@@ -165,7 +165,11 @@ The `signoff run` of signoff/kalvar.toml took 2600 seconds for its rows and 206 
 faults, and the block configurations ran alongside it. The whole CI run took 48 minutes, over the
 45 minutes that it is kept to: the runs are queued in the order of the rows, so the burst runs
 start behind the 20 trip runs, and each 28 GHz run took about a quarter longer than the same run
-alone on the machine (wake at tt: 445 s in CI, 352 s alone).
+alone on the machine (wake at tt: 445 s in CI, 352 s alone). After that run the trip deck's ramp
+was shortened from -5 to +3.5 dBm and back to -4 to +2.5 dBm and back, at the same rates. At the
+four corners (`signoff sim ... trip` at 618f059 with the new deck) this moved trip and release by
+at most 0.02 dB and took each run from about 360 to 275 s, about 2300 s of the CI run's CPU time.
+CI was not run again after this change.
 
 The plots in `doc/plots/` are drawn by `make plots` (`kalvar_meas/plots.py`), `make sweeps`
 (`kalvar_meas/model/sweeps.py`), `make seqflow` (`flow/layout_picture.py`) and `make layout-plots`
