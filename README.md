@@ -167,7 +167,7 @@ faults, and the block configurations ran alongside it. The whole CI run took 48 
 start behind the 20 trip runs, and each 28 GHz run took about a quarter longer than the same run
 alone on the machine (wake at tt: 445 s in CI, 352 s alone). After that run the trip deck's ramp
 was shortened from -5 to +3.5 dBm and back to -4 to +2.5 dBm and back, at the same rates. At the
-four corners (`signoff sim ... trip` at 618f059 with the new deck) this moved trip and release by
+four corners (`signoff sim ... trip` with the deck of 8a29791) this moved trip and release by
 at most 0.02 dB and took each run from about 360 to 275 s, about 2300 s of the CI run's CPU time.
 CI was not run again after this change.
 
@@ -205,7 +205,9 @@ are:
 - The comparator lets cmp go high while vdd passes 0.87 to 0.90 V on a slow supply ramp at
   slow_cold.
 - The crossed corners (`make crossed`) were not rerun on the extracted core.
-- The CI run takes 48 minutes against the 45 it is kept to (see CPU time).
+- The CI run of 8acb931 took 48 minutes against the 45 it is kept to. The shorter trip ramp that
+  followed it saves about 2300 s of CPU time, about 5 minutes on 8 cores, which no whole CI run has
+  shown yet (see CPU time).
 
 ## Commands
 
