@@ -197,14 +197,19 @@ are:
   attempts recorded in the design failures.
 - The IMD3 improvement is 9.68 dB at tt, where the specification sets it, but 3.4 to 3.6 dB at the
   other three corners (make imd3-corners), and the model shows the same. No row is set there.
-- The loop is ready 48.5 ns after the pd edge at slow_hot, against 50 ns. The ready bench was not
-  run over the mismatch samples.
+- The loop is ready 48.5 ns after the pd edge at slow_hot, against 50 ns. Over 16 mismatch samples
+  at tt it is ready in 38.3 to 38.9 ns, with the threshold at 99.0 to 105.0 mV (`signoff sim
+  signoff/kalvar.toml ready --samples 16` at 8a29791, outside CI).
 - The threshold v_trip - rep_e rises by about 5 mV (0.3 dB) in the first envelope period of a burst
   at slow_cold, and at slow_hot the comparator chattered once on the model bench's slow release
   ramp (design failures, Model). Both lie on the detector and comparator side of the taps.
 - The comparator lets cmp go high while vdd passes 0.87 to 0.90 V on a slow supply ramp at
   slow_cold.
-- The crossed corners (`make crossed`) were not rerun on the extracted core.
+- On the extracted core at the four crossed corners (`make crossed` at 8a29791, outside CI), gain,
+  stability, gain step, wake, loop readiness, power and trip hold their rows (trip -1.22 dBm at
+  fast_hot_wcs to +1.35 dBm at slow_cold_bcs, readiness at most 46.0 ns at fast_hot_wcs), but the
+  startup deck stops at fast_hot_wcs with a timestep too small in a VGA HBT 494 us into its 1 ms
+  supply ramp, so start-up is not shown there. This is not fixed.
 - The CI run of 8acb931 took 48 minutes against the 45 it is kept to. The shorter trip ramp that
   followed it saves about 2300 s of CPU time, about 5 minutes on 8 cores, which no whole CI run has
   shown yet (see CPU time).
