@@ -5,8 +5,8 @@ radio, delivered as a hard macro on IHP SG13G2. A variable-gain cascode drives a
 output stage between 50 ohm ports. A detector senses the output envelope, and one comparator with
 hysteresis switches the first stage's bias from its default to its maximum current when the output
 rises above 0 dBm. The first stage then gains about half a decibel while the output stage
-compresses, so the third-order intermodulation of the cascade falls by about 9 dB near
-compression. The bias follows a 100 MHz envelope. The macro powers down between bursts, wakes
+compresses, so the third-order intermodulation of the cascade falls, by 9.7 dB for tones of
+-1 dBm at the typical corner and by 3.4 to 3.6 dB at the slow and fast corners. The bias follows a 100 MHz envelope. The macro powers down between bursts, wakes
 within 15 ns, and checks its own loop in a test mode that needs no RF source.
 
 Every figure here names the run that made it and the netlist it was simulated on. Unless a table
