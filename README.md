@@ -209,7 +209,11 @@ are:
   stability, gain step, wake, loop readiness, power and trip hold their rows (trip -1.22 dBm at
   fast_hot_wcs to +1.35 dBm at slow_cold_bcs, readiness at most 46.0 ns at fast_hot_wcs), but the
   startup deck stops at fast_hot_wcs with a timestep too small in a VGA HBT 494 us into its 1 ms
-  supply ramp, so start-up is not shown there. This is not fixed.
+  supply ramp, so start-up is not shown there. A probe of that ramp alone with a 20 ns largest step
+  in place of 100 ns ran through: cmp was high from early in the ramp, so bias_hi followed vdd, and
+  at 497 us (vdd 0.66 V) cmp fell and bias_hi dropped from 0.65 V to 10 mV within one step, which
+  the 100 ns step did not resolve. The supply then settled normally. The deck was left at 100 ns to
+  hold the CI run's time, and cmp going high on a slow supply ramp is the comparator finding above.
 - The CI run of 8acb931 took 48 minutes against the 45 it is kept to. The shorter trip ramp that
   followed it saves about 2300 s of CPU time, about 5 minutes on 8 cores, which no whole CI run has
   shown yet (see CPU time).
