@@ -9,6 +9,7 @@ import re
 import sys
 
 from kalvar_meas import MeasurementError
+from kalvar_meas.post.common import run
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -98,8 +99,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasurementError as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(lambda: main(sys.argv[1:]), "datasheet")

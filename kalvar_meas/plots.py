@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from kalvar_meas import MeasurementError
+from kalvar_meas.datasheet import figures
 from kalvar_meas.post.common import run
 from kalvar_meas.rf import cycle_amplitude, dbm_from_peak
 from kalvar_meas.waves import column, read_table
@@ -99,20 +100,6 @@ def spectrum(build, out):
     plt.close(figure)
 
 
-def logged_figures(folder):
-    """The name = number lines of a run's post log."""
-    found = {}
-    with open(os.path.join(folder, "post.log")) as handle:
-        for line in handle:
-            name, equals, value = line.partition("=")
-            if equals:
-                try:
-                    found[name.strip()] = float(value)
-                except ValueError:
-                    continue
-    return found
-
-
 def imd3_levels(build, out):
     """IMD3 against output tone level at tt, the model's curves and the transistor points."""
     sweep = os.path.join(build, "kalvar.sim.model_corners", "spec", "model_corners", "tt", "sweep.csv")
@@ -133,7 +120,7 @@ def imd3_levels(build, out):
         axis.plot(curve[:, 0], curve[:, 1], colour, label=f"model, {mode}")
         tones, imd3 = [], []
         for folder in points:
-            found = logged_figures(folder)
+            found = figures(folder)
             try:
                 tones.append(0.5 * (found[f"tone_low_{mode}_dbm"] + found[f"tone_high_{mode}_dbm"]))
                 imd3.append(found[f"imd3_{mode}_dbc"])

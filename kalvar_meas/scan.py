@@ -121,6 +121,16 @@ def expected_taps(tap_voltages, rising, falling, margin=0.1):
     return trip, release
 
 
+def clock_edges(time, clock, enable, supply):
+    """Rising clock edges after the last rise of enable, the first of them edge 1."""
+    level = 0.5 * supply
+    enable_rises = crossings(time, enable, level, "rise")
+    if enable_rises.size == 0:
+        raise MeasurementError("enable never rises")
+    edges = crossings(time, clock, level, "rise")
+    return edges[edges > enable_rises[-1]]
+
+
 def read_word(time, clock, enable, scan, supply, start_edge=START_EDGE):
     """Bits of scan_out at their fixed count from the first clock edge after enable rises.
 
@@ -129,11 +139,7 @@ def read_word(time, clock, enable, scan, supply, start_edge=START_EDGE):
     """
     time = np.asarray(time, dtype=float)
     level = 0.5 * supply
-    enable_rises = crossings(time, enable, level, "rise")
-    if enable_rises.size == 0:
-        raise MeasurementError("enable never rises")
-    edges = crossings(time, clock, level, "rise")
-    edges = edges[edges > enable_rises[-1]]
+    edges = clock_edges(time, clock, enable, supply)
     last = start_edge + WORD_BITS - 1
     if edges.size < last + 1:
         raise MeasurementError(f"{edges.size} clock edges after enable rises, "

@@ -34,14 +34,7 @@ def environment(name):
 
 
 def fill(template, values):
-    with open(os.path.join(BENCH, template)) as handle:
-        text = handle.read()
-    for name, value in values.items():
-        text = text.replace(f"@{name}@", str(value))
-    if "@" in text.replace("@@", ""):
-        left = [word for word in text.split() if word.startswith("@")]
-        raise MeasurementError(f"{template}: unfilled {left}")
-    return text
+    return decks.fill(template, values, BENCH)
 
 
 def block_values():

@@ -21,16 +21,16 @@ FAILURES = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matri
                       r"|.*no such vector|.*doAnalyses: .* failed)", re.IGNORECASE | re.MULTILINE)
 
 
-def fill(template, values):
-    """Text of a template from benches/model with every @name@ replaced."""
-    path = os.path.join(TEMPLATES, template)
+def fill(template, values, folder=TEMPLATES):
+    """Text of a deck template (from benches/model unless folder says) with every @name@ replaced."""
+    path = os.path.join(folder, template)
     with open(path) as handle:
         text = handle.read()
     for name, value in values.items():
         text = text.replace(f"@{name}@", str(value))
     left = sorted(set(re.findall(r"@([a-z_0-9]+)@", text)))
-    if left:
-        raise MeasurementError(f"{template}: no value for {', '.join(left)}")
+    if left or "@" in text:
+        raise MeasurementError(f"{template}: no value for {', '.join(left) or 'an @ left in the text'}")
     return text
 
 

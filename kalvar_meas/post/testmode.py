@@ -4,7 +4,6 @@ import numpy as np
 
 from kalvar_meas import scan
 from kalvar_meas.post.common import run, supply, table
-from kalvar_meas.timing import crossings
 from kalvar_meas.waves import column, report
 
 
@@ -17,8 +16,7 @@ def word_errors(time, clock, test_en, scan_out, vdd):
         errors.append(f"scan_out high at {early} edges before the start bit")
 
     # a late word leaves its last bit on the pin one edge on
-    edges = crossings(time, clock, 0.5 * vdd, "rise")
-    edges = edges[edges > crossings(time, test_en, 0.5 * vdd, "rise")[-1]]
+    edges = scan.clock_edges(time, clock, test_en, vdd)
     after = scan.START_EDGE + scan.WORD_BITS - 1
     if edges.size < after + 2:
         errors.append("the run ends before the edge after the word")
