@@ -682,6 +682,14 @@ forced detector), and the tapsteps bench reads trip 8 and release 5 at tt with a
 of overshoot or undershoot at a step. The seqcosim bench can't show such a fault, because the
 model's test path switches its taps cleanly, so only a transistor-level test-mode run will.
 
+**Test mode never left reset in its first whole-circuit run.** The first testmode run at tt
+(extracted core) read scan_out low at every edge, and a probe showed force_en at 0 for the whole
+4.3 us while tclk and test_en were right. The d_cosim instance listed its bits least significant
+first, but d_cosim takes each bracket most significant bit first, so the sequencer's clock input
+sat on a constant net. A small deck that drove each bracket position in turn showed the order.
+cells/seq.spice now lists clk, enable, cmp and bias_hi most significant first, as
+rtl/kalvar_seq_cosim.sv expects, and says so beside the instance.
+
 **Rising threshold almost on tap 7.** The seqcosim bench at tt (same netlists) fits the rising
 threshold at 99.25 mV over rep_e, only 0.41 mV above tap 7 (98.85 mV) of a 7.8 mV step, and
 the falling threshold at 86.32 mV, 1.55 mV above tap 5. The model then trips at tap 7, because
