@@ -39,9 +39,11 @@ wrdata gain_final.txt gain_final_db source_peak
 alterparam source_peak = $&source_peak
 reset
 
-* release from power-down
+* Release from power-down
+* The run ends 34 ns after the release, more than twice the slowest wake seen at any corner,
+* so that the gain is seen to stay settled.
 save v(rf_out) v(pd)
-tran 1p 62n 0 2p
+tran 1p 36n 0 2p
 wrdata wake.txt v(rf_out) v(pd)
 .endc
 .end
