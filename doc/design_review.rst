@@ -277,3 +277,77 @@ pieces of work, worked by hand against the kit and the netlists, added C7 to C11
        named by one entry of that fault.
      - the faults ``trim_doubled_sparam`` and ``trim_doubled_model``; the vga configuration's
        ``gain_step`` row (0.3 to 0.7 dB)
+
+Review of the built specification
+---------------------------------
+
+The built circuit (80e43e4) was run whole in a clean-clone CI run, its model was fitted at the four
+locked corners and scanned over gain step and phase step, and its netlists and layouts were read
+(F1, F5, F6). A reading of the next two pieces of work by hand against the netlists, the design
+failures and those runs added F2 to F4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - F1
+     - The IMD3 improvement at -1 dBm tones is 9.7 dB at tt but 3.5, 3.6 and 3.4 dB at
+       slow_cold, slow_hot and fast_hot, because the step and lead are fixed (0.46 to 0.52 dB,
+       1.0 to 1.7 degrees) while the model fitted at each corner needs 0.6 to 1.25 dB and 0.7 to
+       4 degrees.
+     - high
+     - The output stage's spread over the corners is reduced at its cause, then the step is
+       made to follow process and supply and the lead to follow temperature.
+     - ``twotone`` at every corner (``imd3_slow_cold``, ``imd3_slow_hot``, ``imd3_fast_hot``,
+       ``function_corners``); the corner scan of ``make sweeps``
+   * - F2
+     - The slow corners' best step (1.1 to 1.3 dB) lies outside both gain-step rows (0.346 to
+       0.879 dB on the whole circuit, 0.3 to 0.7 dB on the VGA), which stay and also guard the
+       doubled-trim fault. At a 0.7 dB step the slow corners reach only about 5.6 dB with the
+       ideal lead.
+     - high
+     - The slow corners' frozen IMD3 is brought down first, by about 1.5 dB, so that their best
+       step falls near 1.0 dB and a step inside the rows gives about 6.7 dB. This gates the
+       rest.
+     - ``twotone`` at the slow corners (frozen IMD3); ``gain_step`` and the vga configuration's
+       step row at every corner
+   * - F3
+     - A setting chosen from temperature alone cannot follow the step, which process and supply
+       set. At 85 C it would have to lie between 0.74 dB (slow_hot) and 1.18 dB (fast_hot), and
+       a slow die at 27 C would keep the tt setting and about 3.5 dB, while no locked or crossed
+       corner is slow at 27 C.
+     - high
+     - Only the lead may be set by a temperature mode, and the step follows process by circuit.
+       If a mode is added, ss and ff at 27 C join the crossed corners.
+     - ``make crossed``
+   * - F4
+     - The CI run of 80e43e4 took 53 minutes for 355 CPU minutes (84% packed). Three more
+       two-tone runs bring it to about 397 CPU minutes, 50 minutes even when perfectly packed,
+       and the savings named earlier (burst length, trip step) were already taken.
+     - high
+     - A per-bench CPU budget of about 300 CPU minutes is written before any run is added. The
+       two-tone deck starts at an envelope null and corrects its level once for both modes,
+       the P1dB ramp and the wake run are shorter, and each shortening was checked against the
+       longer run at tt.
+     - CI wall time and the CPU table in the README
+   * - F5
+     - The comparator's edge kicks rep_e by 2 to 3 mV through the tap capacitors, so cmp fell,
+       rose and fell again on a slow release ramp at slow_hot. Moving the tap capacitors off
+       rep_e would undo about 20 ns of loop readiness, where 1.5 ns of margin is left.
+     - medium
+     - The threshold switches' charge is cancelled inside the comparator and its reference is
+       parked near its tap in power-down. The ready bench at slow_hot is run on every attempt.
+     - ``slowramp`` at every corner (``slowramp_rise``, ``slowramp_fall``); ``ready``
+       (``loop_ready``)
+   * - F6
+     - At the crossed corner ff, 85 C, wcs passives the startup deck stops with a timestep too
+       small 494 us into its 1 ms supply ramp, so start-up is not shown there. cmp also goes
+       high while vdd passes 0.87 to 0.90 V on the slow ramp at slow_cold.
+     - medium
+     - Start-up is shown at the crossing, and cmp is held low until the comparator is biased.
+     - ``make crossed`` (``startup`` at fast_hot_wcs)
