@@ -2,6 +2,10 @@ Kalvar two-tone IMD3, adaptive and frozen bias
 .include ../cells/kalvar.spice
 .model seq_logic d_cosim(simulation="$ROOT/build/seq/kalvar_seq_cosim.so" delay=10p)   ; the sequencer, built by make seq
 
+* output level of each tone in dBm (--at tone_dbm=... for the level runs of the datasheet)
+.param tone_dbm=-1
+.csparam tone_dbm={tone_dbm}
+
 * device under test
 Xdut rf_in rf_out vcc vdd 0 pd adapt_en test_en tclk scan_out kalvar
 
@@ -22,10 +26,12 @@ Vclk clk_drive 0 0
 Rclk clk_drive tclk 200
 Cscan scan_out 0 10f
 
-* Tones at 28.0 and 28.1 GHz. Their envelope has nulls at 5 and 15 ns, which
-* bound the 10 ns window that the spectrum is taken over.
-.param tone_peak=10m
-Btone src 0 v = tone_peak * (sin(2 * pi * 28e9 * time) + sin(2 * pi * 28.1e9 * time))
+* Tones at 28.0 and 28.1 GHz. In phase at t = 0 (tone_sign 1) their envelope starts at a peak
+* and has nulls at 5 and 15 ns, which bound the 10 ns window that the spectrum is taken over. In
+* opposite phase (tone_sign -1) it starts from a null, so a run has nothing to settle and its
+* window is 0 to 10 ns.
+.param tone_peak=10m tone_sign=1
+Btone src 0 v = tone_peak * (sin(2 * pi * 28e9 * time) + tone_sign * sin(2 * pi * 28.1e9 * time))
 Vac src src_ac dc 0 ac 1
 Rsrc src_ac rf_in 50
 Rload rf_out 0 50
@@ -34,37 +40,63 @@ Rload rf_out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* first source level from the small-signal gain, for -1 dBm a tone
+* first source level from the small-signal gain
 ac lin 1 28e9 28e9
-let peak = 2 * sqrt(2 * 50 * 1e-3 * 10^(-0.1)) / abs(2 * v(rf_out))
+let peak = sqrt(2 * 50 * 1e-3 * 10^(tone_dbm/10)) / abs(v(rf_out))
+let target = sqrt(2 * 50 * 1e-3 * 10^(tone_dbm/10))
+set target_value = "$&target"
 set peak_value = "$&peak"
 
-* adaptive (1) and frozen (0) bias
-foreach adaptive 1 0
-    alterparam adapt_level = $adaptive
-
-    * level search: the first run rescales the source to the target tone level
-    foreach pass 0 1
-        alterparam tone_peak = $peak_value
-        reset
-        save v(rf_out) v(xdut.bias_hi) v(xdut.cmp) v(xdut.v_det) i(l.xdut.xmmid.xl_feed.l1)
-        tran 0.5p 16.5n 0 1p
-        if $pass eq 1
-            wrdata twotone_{$adaptive}.txt v(rf_out) v(xdut.bias_hi) v(xdut.cmp) v(xdut.v_det) i(l.xdut.xmmid.xl_feed.l1)
-        else
-            linearize v(rf_out)
-            let t_window = time[10000,29999]
-            let v_window = v(rf_out)[10000,29999]
-            let low_c = mean(v_window * cos(2 * pi * 28e9 * t_window))
-            let low_s = mean(v_window * sin(2 * pi * 28e9 * t_window))
-            let high_c = mean(v_window * cos(2 * pi * 28.1e9 * t_window))
-            let high_s = mean(v_window * sin(2 * pi * 28.1e9 * t_window))
-            let level = sqrt(low_c^2 + low_s^2) + sqrt(high_c^2 + high_s^2)
-            let peak = $peak_value * sqrt(2 * 50 * 1e-3 * 10^(-0.1)) / level
-            set peak_value = "$&peak"
+* Correct the source level once on a short frozen run from an envelope null, then run the frozen
+* and adaptive cases from an envelope peak, so that the loop has tripped and released once before
+* the window. The adaptive case is run again at its own level only where it lands more than 0.1 dB
+* from the target, because its gain rises at the envelope peaks.
+set off_value = 1
+foreach stage 1 2 3 4
+    if $stage eq 4
+        if $off_value lt 0.1
+            break
         end
     end
-    echo "source_peak_{$adaptive}_v = $peak_value"
+    set adaptive = 0
+    if $stage ge 3
+        set adaptive = 1
+    end
+    alterparam adapt_level = $adaptive
+    alterparam tone_peak = $peak_value
+    if $stage eq 1
+        alterparam tone_sign = -1
+    else
+        alterparam tone_sign = 1
+    end
+    reset
+    save v(rf_out) v(xdut.bias_hi) v(xdut.cmp) v(xdut.v_det) i(l.xdut.xmmid.xl_feed.l1)
+    if $stage eq 1
+        tran 0.5p 10.1n 0 1p
+        linearize v(rf_out)
+        let t_window = time[0,19999]
+        let v_window = v(rf_out)[0,19999]
+    else
+        tran 0.5p 16.5n 0 1p
+        wrdata twotone_{$adaptive}.txt v(rf_out) v(xdut.bias_hi) v(xdut.cmp) v(xdut.v_det) i(l.xdut.xmmid.xl_feed.l1)
+        echo "source_peak_{$adaptive}_v = $peak_value"
+        linearize v(rf_out)
+        let t_window = time[10000,29999]
+        let v_window = v(rf_out)[10000,29999]
+    end
+
+    * measure both tones over the window
+    let low_c = mean(v_window * cos(2 * pi * 28e9 * t_window))
+    let low_s = mean(v_window * sin(2 * pi * 28e9 * t_window))
+    let high_c = mean(v_window * cos(2 * pi * 28.1e9 * t_window))
+    let high_s = mean(v_window * sin(2 * pi * 28.1e9 * t_window))
+    let level = sqrt(low_c^2 + low_s^2) + sqrt(high_c^2 + high_s^2)
+    let off_db = abs(20 * log10(level / $target_value))
+    set off_value = "$&off_db"
+    if $stage ne 2
+        let peak = $peak_value * $target_value / level
+        set peak_value = "$&peak"
+    end
 end
 .endc
 .end
