@@ -171,6 +171,51 @@ four corners (`signoff sim ... trip` with the deck of 8a29791) this moved trip a
 at most 0.02 dB and took each run from about 360 to 275 s, about 2300 s of the CI run's CPU time.
 CI was not run again after this change.
 
+### CPU budget
+
+The CI run of 80e43e4 took 53 minutes on 8 cores for 355 CPU minutes, so the machine was 84%
+packed, and at that packing 45 minutes allow about 300 CPU minutes. Each bench is held to the
+budget below, in CPU seconds of a CI run. The last column of figures is the CI run of 8acb931,
+the last whose per-bench times were kept. Every shortening was run alone at tt on the old and the
+new deck (`signoff sim ... --corner tt`, same netlist) and the new figures were compared with the
+old ones. A run that is added must be paid for by one that is shortened.
+
+| Bench | Runs | CI of 8acb931 (s) | Budget (s) | What sets it |
+|---|---|---|---|---|
+| trip | 20 | 8680 | 6600 | ramp -4 to +2.5 dBm and back, about 275 s a run alone (was 360) |
+| burst | 4 | 3028 | 3030 | wake, three envelope periods and pd again, about 85 ns |
+| twotone | 4 | 841 (tt only) | 2300 | one short frozen run from an envelope null corrects the level for both modes, 43 ns of runs in place of 66 |
+| p1db | 4 | 2346 | 1760 | ramp 2 dB/ns to +12 dB, then 0.5 dB/ns to +24 dB, 32 ns in place of 41 |
+| testmode | 4 | 1312 | 1310 | the sequencer's fixed 4.3 us at 50 MHz |
+| wake | 4 | 1781 | 980 | 34 ns after the release in place of 60 |
+| startup | 4 | 774 | 780 | |
+| sparam | 28 | 470 | 470 | |
+| slowramp | 4 | | 400 | a ramp of v_det at 1 mV/ns, no RF |
+| model | 1 | 207 | 210 | |
+| seqflow | 1 | 162 | 160 | |
+| ready | 4 | 160 | 160 | |
+| power | 2 | 139 | 140 | |
+| bias_loop | 4 | 89 | 90 | |
+| seqcosim | 1 | 43 | 45 | |
+| domain | 4 | 15 | 15 | |
+| faults | 10 | 206 | 210 | |
+| all | | 20255 | 18660 | about 311 CPU minutes |
+
+The shortenings, alone at tt on the netlist of 80e43e4:
+
+| Deck | Old | New | CPU time old / new (s) |
+|---|---|---|---|
+| p1db | op1db 7.202 dBm, PAE 12.86%, peak Vce PA top 1.547 / 1.717 V | the same to four digits | 277 / 207 |
+| wake | wake 8.776 ns, end gain error 0.204 dB | 8.776 ns, 0.180 dB | 192 / 92 |
+| twotone | frozen -36.4 dBc, adaptive -46.1 dBc, improvement 9.68 dB, loop lag 0.705 ns (CI run of 8acb931) | -36.42 dBc, -45.84 dBc, 9.42 dB, 0.706 ns | 841 in CI / 373 |
+
+In the new two-tone deck the adaptive case runs at the level that the frozen probe found, so its
+tones land 0.02 to 0.06 dB above -1 dBm. It is run again at its own level only where it lands
+more than 0.1 dB off. A first version that also took the window from an envelope null, with no
+trip before it, gave a loop lag of 0.590 ns and an improvement of 9.06 dB at tt, because the loop
+is faster on its first trip than in the steady state, so the final runs still start at an
+envelope peak and take their window after one trip and release.
+
 The plots in `doc/plots/` are drawn by `make plots` (`kalvar_meas/plots.py`), `make sweeps`
 (`kalvar_meas/model/sweeps.py`), `make seqflow` (`flow/layout_picture.py`) and `make layout-plots`
 (`kalvar_meas/layout_plots.py`). The S-parameter plot comes from `signoff sim` at commit d69fc8e,
