@@ -198,7 +198,7 @@ old ones. A run that is added must be paid for by one that is shortened.
 | bias_loop | 4 | 89 | 90 | |
 | seqcosim | 1 | 43 | 45 | |
 | domain | 4 | 15 | 15 | |
-| faults | 10 | 206 | 210 | |
+| faults | | 206 | 210 | four planted faults, each rerunning its row |
 | all | | 20255 | 18660 | about 311 CPU minutes |
 
 The shortenings, alone at tt on the netlist of 80e43e4:
