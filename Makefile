@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all tt test check layout pex compression imd3-corners imd3-levels layout-plots blocks crossed plots pending seq clean
+.PHONY: all tt test check layout pex compression imd3-levels layout-plots blocks crossed plots pending seq clean
 
 all: tt
 
@@ -102,11 +102,6 @@ crossed: layout pex seq
 # compression with adaptive and frozen bias at tt, for the datasheet, outside CI
 compression: layout pex seq
 	signoff sim benches/datasheet.toml compression --corner tt --samples 0
-
-# two-tone IMD3 at every locked corner for the datasheet, outside CI
-CORNERS := tt,slow_cold,slow_hot,fast_hot
-imd3-corners: layout pex seq
-	signoff sim benches/datasheet.toml twotone --corner $(CORNERS) --samples 0 -j 4
 
 # two-tone IMD3 at tt at two more tone levels, for the model's check and the datasheet, outside CI
 TONE_LEVELS := -4,1

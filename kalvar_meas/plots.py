@@ -1,4 +1,4 @@
-"""Datasheet plots from the typical-corner runs of make tt.
+"""Datasheet plots from the typical-corner runs of make tt, and IMD3 against level at every corner.
 
 Usage: python3 -m kalvar_meas.plots BUILD_DIR OUT_DIR
 """
@@ -19,6 +19,7 @@ from kalvar_meas.rf import cycle_amplitude, dbm_from_peak
 from kalvar_meas.waves import column, read_table
 
 CARRIER = 28e9
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 
 def run_folder(build, bench):
@@ -100,38 +101,51 @@ def spectrum(build, out):
     plt.close(figure)
 
 
+def transistor_points(folders, mode):
+    """Mean tone level and IMD3 of one mode from each two-tone run folder."""
+    tones, imd3 = [], []
+    for folder in folders:
+        found = figures(folder)
+        try:
+            tones.append(0.5 * (found[f"tone_low_{mode}_dbm"] + found[f"tone_high_{mode}_dbm"]))
+            imd3.append(found[f"imd3_{mode}_dbc"])
+        except KeyError as error:
+            raise MeasurementError(f"{folder} printed no {error.args[0]}") from None
+    return tones, imd3
+
+
 def imd3_levels(build, out):
-    """IMD3 against output tone level at tt, the model's curves and the transistor points."""
-    sweep = os.path.join(build, "kalvar.sim.model_corners", "spec", "model_corners", "tt", "sweep.csv")
-    if not os.path.isfile(sweep):
-        raise MeasurementError(f"{sweep} is missing: run make sweeps first")
-    rows = [line.strip().split(",") for line in open(sweep).readlines()[1:] if line.strip()]
-    points = [os.path.join(build, "kalvar.sim.twotone", "spec", "twotone", "tt")]
+    """IMD3 against output tone level at every corner, the model's curves and the transistor points."""
     levels = os.path.join(build, "kalvar.sim.twotone_level", "spec", "twotone_level")
     if not os.path.isdir(levels):
         raise MeasurementError(f"{levels} is missing: run make imd3-levels first")
-    points += [os.path.join(levels, name) for name in sorted(os.listdir(levels))]
 
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for mode, colour in (("adaptive", "C0"), ("frozen", "C1")):
-        curve = np.array([[float(row[2]), float(row[3])] for row in rows if row[0] == mode])
-        if curve.size == 0:
-            raise MeasurementError(f"{sweep} has no {mode} rows")
-        axis.plot(curve[:, 0], curve[:, 1], colour, label=f"model, {mode}")
-        tones, imd3 = [], []
-        for folder in points:
-            found = figures(folder)
-            try:
-                tones.append(0.5 * (found[f"tone_low_{mode}_dbm"] + found[f"tone_high_{mode}_dbm"]))
-                imd3.append(found[f"imd3_{mode}_dbc"])
-            except KeyError as error:
-                raise MeasurementError(f"{folder} printed no {error.args[0]}") from None
-        axis.plot(tones, imd3, colour + ("o" if mode == "adaptive" else "s"), label=f"transistors, {mode}")
-    axis.set_xlabel("output tone level (dBm)")
-    axis.set_ylabel("IMD3, worse sideband (dBc)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title("IMD3 against tone level, typical corner, tones 100 MHz apart", fontsize=9)
+    figure, axes = plt.subplots(2, 2, figsize=(7, 5.2), dpi=100, sharex=True, sharey=True)
+    for axis, corner in zip(axes.flat, CORNERS):
+        sweep = os.path.join(build, "kalvar.sim.model_corners", "spec", "model_corners", corner, "sweep.csv")
+        if not os.path.isfile(sweep):
+            raise MeasurementError(f"{sweep} is missing: run make sweeps first")
+        rows = [line.strip().split(",") for line in open(sweep).readlines()[1:] if line.strip()]
+        points = [os.path.join(build, "kalvar.sim.twotone", "spec", "twotone", corner)]
+        if not os.path.isdir(points[0]):
+            raise MeasurementError(f"{points[0]} is missing: run the twotone bench at {corner} first")
+        if corner == "tt":
+            points += [os.path.join(levels, name) for name in sorted(os.listdir(levels))]
+        for mode, colour in (("adaptive", "C0"), ("frozen", "C1")):
+            curve = np.array([[float(row[2]), float(row[3])] for row in rows if row[0] == mode])
+            if curve.size == 0:
+                raise MeasurementError(f"{sweep} has no {mode} rows")
+            axis.plot(curve[:, 0], curve[:, 1], colour, label=f"model, {mode}")
+            tones, imd3 = transistor_points(points, mode)
+            axis.plot(tones, imd3, colour + ("o" if mode == "adaptive" else "s"), label=f"transistors, {mode}")
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, alpha=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("output tone level (dBm)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("IMD3, worse sideband (dBc)")
+    axes[0, 0].legend(fontsize=6)
+    figure.suptitle("IMD3 against tone level, tones 100 MHz apart, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "imd3_levels.png"))
     plt.close(figure)
