@@ -47,56 +47,48 @@ let target = sqrt(2 * 50 * 1e-3 * 10^(tone_dbm/10))
 set target_value = "$&target"
 set peak_value = "$&peak"
 
-* Correct the source level once on a short frozen run from an envelope null, then run the frozen
-* and adaptive cases from an envelope peak, so that the loop has tripped and released once before
-* the window. The adaptive case is run again at its own level only where it lands more than 0.1 dB
-* from the target, because its gain rises at the envelope peaks.
-set off_value = 1
-foreach stage 1 2 3 4
-    if $stage eq 4
-        if $off_value lt 0.1
-            break
+* Correct the source level on a short run from an envelope null in each mode, then run that mode
+* from an envelope peak, so that the loop has tripped and released once before the window. The
+* adaptive probe starts from the frozen level. The frozen correction takes the third-order law of
+* the output stage's compression (the shortfall in dB grows with input power), because a plain ratio
+* lands 0.1 to 0.15 dB short at the slow corners.
+foreach adaptive 0 1
+    alterparam adapt_level = $adaptive
+    foreach pass 0 1
+        alterparam tone_peak = $peak_value
+        if $pass eq 1
+            alterparam tone_sign = 1
+        else
+            alterparam tone_sign = -1
+        end
+        reset
+        save v(rf_out) v(xdut.bias_hi) v(xdut.cmp) v(xdut.v_det) i(l.xdut.xmmid.xl_feed.l1)
+        if $pass eq 1
+            tran 0.5p 16.5n 0 1p
+            wrdata twotone_{$adaptive}.txt v(rf_out) v(xdut.bias_hi) v(xdut.cmp) v(xdut.v_det) i(l.xdut.xmmid.xl_feed.l1)
+        else
+            tran 0.5p 10.1n 0 1p
+            linearize v(rf_out)
+            let t_window = time[0,19999]
+            let v_window = v(rf_out)[0,19999]
+            let low_c = mean(v_window * cos(2 * pi * 28e9 * t_window))
+            let low_s = mean(v_window * sin(2 * pi * 28e9 * t_window))
+            let high_c = mean(v_window * cos(2 * pi * 28.1e9 * t_window))
+            let high_s = mean(v_window * sin(2 * pi * 28.1e9 * t_window))
+            let level = sqrt(low_c^2 + low_s^2) + sqrt(high_c^2 + high_s^2)
+            let step_db = 20 * log10($target_value / level)
+            if $adaptive eq 0
+                if step_db gt 0
+                    if step_db lt 2
+                        let step_db = step_db / (1 - 0.23 * step_db)
+                    end
+                end
+            end
+            let peak = $peak_value * 10^(step_db / 20)
+            set peak_value = "$&peak"
         end
     end
-    set adaptive = 0
-    if $stage ge 3
-        set adaptive = 1
-    end
-    alterparam adapt_level = $adaptive
-    alterparam tone_peak = $peak_value
-    if $stage eq 1
-        alterparam tone_sign = -1
-    else
-        alterparam tone_sign = 1
-    end
-    reset
-    save v(rf_out) v(xdut.bias_hi) v(xdut.cmp) v(xdut.v_det) i(l.xdut.xmmid.xl_feed.l1)
-    if $stage eq 1
-        tran 0.5p 10.1n 0 1p
-        linearize v(rf_out)
-        let t_window = time[0,19999]
-        let v_window = v(rf_out)[0,19999]
-    else
-        tran 0.5p 16.5n 0 1p
-        wrdata twotone_{$adaptive}.txt v(rf_out) v(xdut.bias_hi) v(xdut.cmp) v(xdut.v_det) i(l.xdut.xmmid.xl_feed.l1)
-        echo "source_peak_{$adaptive}_v = $peak_value"
-        linearize v(rf_out)
-        let t_window = time[10000,29999]
-        let v_window = v(rf_out)[10000,29999]
-    end
-
-    * measure both tones over the window
-    let low_c = mean(v_window * cos(2 * pi * 28e9 * t_window))
-    let low_s = mean(v_window * sin(2 * pi * 28e9 * t_window))
-    let high_c = mean(v_window * cos(2 * pi * 28.1e9 * t_window))
-    let high_s = mean(v_window * sin(2 * pi * 28.1e9 * t_window))
-    let level = sqrt(low_c^2 + low_s^2) + sqrt(high_c^2 + high_s^2)
-    let off_db = abs(20 * log10(level / $target_value))
-    set off_value = "$&off_db"
-    if $stage ne 2
-        let peak = $peak_value * $target_value / level
-        set peak_value = "$&peak"
-    end
+    echo "source_peak_{$adaptive}_v = $peak_value"
 end
 .endc
 .end

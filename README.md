@@ -182,9 +182,9 @@ old ones. A run that is added must be paid for by one that is shortened.
 
 | Bench | Runs | CI of 8acb931 (s) | Budget (s) | What sets it |
 |---|---|---|---|---|
-| trip | 20 | 8680 | 6600 | ramp -4 to +2.5 dBm and back, about 275 s a run alone (was 360) |
+| trip | 20 | 8680 | 5150 | ramp -3 to +2.5 dBm and back, about 210 s a run alone (was 360 at 8acb931) |
 | burst | 4 | 3028 | 3030 | wake, three envelope periods and pd again, about 85 ns |
-| twotone | 4 | 841 (tt only) | 2300 | one short frozen run from an envelope null corrects the level for both modes, 43 ns of runs in place of 66 |
+| twotone | 4 | 841 (tt only) | 2710 | each mode's level corrected on a 10 ns run from an envelope null, 53 ns of runs in place of 66 |
 | p1db | 4 | 2346 | 1760 | ramp 2 dB/ns to +12 dB, then 0.5 dB/ns to +24 dB, 32 ns in place of 41 |
 | testmode | 4 | 1312 | 1310 | the sequencer's fixed 4.3 us at 50 MHz |
 | wake | 4 | 1781 | 980 | 34 ns after the release in place of 60 |
@@ -199,7 +199,7 @@ old ones. A run that is added must be paid for by one that is shortened.
 | seqcosim | 1 | 43 | 45 | |
 | domain | 4 | 15 | 15 | |
 | faults | | 206 | 210 | four planted faults, each rerunning its row |
-| all | | 20255 | 18660 | about 311 CPU minutes |
+| all | | 20255 | 17620 | about 294 CPU minutes |
 
 The shortenings, alone at tt on the netlist of 80e43e4:
 
@@ -207,14 +207,18 @@ The shortenings, alone at tt on the netlist of 80e43e4:
 |---|---|---|---|
 | p1db | op1db 7.202 dBm, PAE 12.86%, peak Vce PA top 1.547 / 1.717 V | the same to four digits | 277 / 207 |
 | wake | wake 8.776 ns, end gain error 0.204 dB | 8.776 ns, 0.180 dB | 192 / 92 |
-| twotone | frozen -36.4 dBc, adaptive -46.1 dBc, improvement 9.68 dB, loop lag 0.705 ns (CI run of 8acb931) | -36.42 dBc, -45.84 dBc, 9.42 dB, 0.706 ns | 841 in CI / 373 |
+| trip | trip -0.059 dBm, release -1.118 dBm, hysteresis 1.059 dB | -0.059 dBm, -1.117 dBm, 1.058 dB | 218 / 170 |
+| twotone | frozen -36.4 dBc, adaptive -46.1 dBc, improvement 9.68 dB, loop lag 0.705 ns (CI run of 8acb931) | -36.31 dBc, -45.90 dBc, 9.59 dB, 0.706 ns | 841 in CI / about 400 |
 
-In the new two-tone deck the adaptive case runs at the level that the frozen probe found, so its
-tones land 0.02 to 0.06 dB above -1 dBm. It is run again at its own level only where it lands
-more than 0.1 dB off. A first version that also took the window from an envelope null, with no
-trip before it, gave a loop lag of 0.590 ns and an improvement of 9.06 dB at tt, because the loop
-is faster on its first trip than in the steady state, so the final runs still start at an
-envelope peak and take their window after one trip and release.
+In the new two-tone deck each mode's source level is corrected on a 10 ns run that starts from an
+envelope null, and the frozen correction follows the third-order law of the output stage's
+compression. The frozen tones then land within 0.03 dB of -1 dBm at tt and slow_hot, where a plain
+ratio left them 0.12 to 0.15 dB short at the slow corners. The adaptive probe starts from the frozen
+level, and the adaptive tones land 0.03 dB (tt) to 0.07 dB (slow_hot) above -1 dBm, which makes the
+improvement read lower, not higher. The final runs still start at an envelope peak and take their
+window after one trip and release, because the loop is faster on its first trip than in the steady
+state: a version that also took the final window from an envelope null gave a loop lag of 0.590 ns
+and an improvement of 9.06 dB at tt.
 
 The plots in `doc/plots/` are drawn by `make plots` (`kalvar_meas/plots.py`), `make sweeps`
 (`kalvar_meas/model/sweeps.py`), `make seqflow` (`flow/layout_picture.py`) and `make layout-plots`
