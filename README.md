@@ -289,9 +289,8 @@ project's sign-off tool. Only a run whose last line is
 | `make layout-plots` | renders the layouts of the drawn blocks into `doc/plots/` with KLayout |
 | `make seq` | builds the sequencer's co-simulation library for d_cosim with Verilator (ngspice's vlnggen) into `build/seq/`, which every whole-circuit deck loads |
 | `make model` | compiles the Verilog-A envelope model with OpenVAF into `build/model/` |
-| `make sweeps` | runs the model over output tone level in both bias modes at every corner, and over the gain step and the loop lag at tt, outside CI |
+| `make sweeps` | runs the model over output tone level in both bias modes at every corner, over gain step and phase step at every corner, and over the gain step and the loop lag at tt, outside CI |
 | `make seqflow` | takes the sequencer through the kit's OpenROAD flow (the seqflow bench's script) and draws the routed block |
-| `make imd3-corners` | runs the transistor two-tone bench at every locked corner, outside CI |
 | `make imd3-levels` | runs the transistor two-tone bench at tt with tones of -4 and +1 dBm, outside CI |
 
 CI runs `.ci/run`, which installs the Python packages (and Icarus Verilog and Verilator from apt
