@@ -235,3 +235,26 @@ def test_step_band_edges_are_interpolated():
     assert whole
     assert sweeps.band(steps, [1.0, 2.0, np.nan, 2.0, 1.0], 6.0) is None
     assert not sweeps.band(steps, [7.0, 2.0, 7.0, 2.0, 1.0], 6.0)[2]
+
+
+def test_scan_best_point_is_found():
+    steps = (0.2, 0.4, 0.6)
+    phases = (0.0, 1.0)
+    grid = [[3.0, 5.0, 4.0], [2.0, np.nan, 9.5]]
+    assert sweeps.best_point(steps, phases, grid) == (0.6, 1.0, 9.5)
+
+
+@pytest.mark.parametrize("first, second", [(7.0, 8.0), (8.0, 7.0)])
+def test_scan_best_point_takes_the_larger_in_either_order(first, second):
+    steps = (0.4, 0.8)
+    phases = (1.0, 2.0)
+    found = sweeps.best_point(steps, phases, [[first, 1.0], [2.0, second]])
+    assert found[2] == 8.0
+    assert found[:2] == ((0.4, 1.0) if first > second else (0.8, 2.0))
+
+
+def test_scan_grid_that_does_not_fit_its_axes_fails():
+    with pytest.raises(MeasurementError):
+        sweeps.best_point((0.2, 0.4, 0.6), (0.0, 1.0), [[1.0, 2.0], [3.0, 4.0]])
+    with pytest.raises(MeasurementError):
+        sweeps.best_point((0.2, 0.4), (0.0,), [[np.nan, np.nan]])

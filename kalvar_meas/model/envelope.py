@@ -65,17 +65,17 @@ def small_signal_peak(parameters, dbm):
     return float(peak_from_dbm(dbm)) / 10 ** (parameters["gain0_db"] / 20)
 
 
-def sweep(folder, osdi, parameters, low_dbm, high_dbm, step_db, name="sweep"):
-    """Both modes over a grid of input levels, named by their small-signal output level.
+def sweep(folder, osdi, parameters, low_dbm, high_dbm, step_db, name="sweep", modes=tuple(MODES)):
+    """Each mode over a grid of input levels, named by their small-signal output level.
 
     Returns, for each mode, arrays of input tone peak, output tone dBm and IMD3 dBc.
     """
     levels = np.arange(low_dbm, high_dbm + step_db / 2, step_db)
     peaks = np.array([small_signal_peak(parameters, level) for level in levels])
-    cases = [(mode, peak) for mode in MODES for peak in peaks]
+    cases = [(mode, peak) for mode in modes for peak in peaks]
     results = run(folder, osdi, parameters, cases, name)
     curves = {}
-    for position, mode in enumerate(MODES):
+    for position, mode in enumerate(modes):
         part = np.array(results[position * levels.size:(position + 1) * levels.size])
         curves[mode] = (peaks, part[:, 0], part[:, 1])
     return curves
@@ -97,7 +97,7 @@ def at_level(curves, dbm):
 
 
 def search(folder, osdi, parameters, curves, dbm, name="search"):
-    """Output tone dBm and IMD3 dBc of each mode with the tones set to dbm.
+    """Output tone dBm and IMD3 dBc of each mode in curves with the tones set to dbm.
 
     The first run takes its input level from the sweep, and the second corrects it
     by the sweep's local slope of output against input.
@@ -107,6 +107,7 @@ def search(folder, osdi, parameters, curves, dbm, name="search"):
         decibels = 20 * np.log10(peaks)
         guesses[mode] = 10 ** (first_crossing(tone, decibels, dbm, mode) / 20)
         slopes[mode] = max(float(first_crossing(tone[1:], np.diff(tone) / np.diff(decibels), dbm, mode)), 0.2)
-    first = dict(zip(MODES, run(folder, osdi, parameters, [(mode, guesses[mode]) for mode in MODES], name + "_first")))
-    second = [(mode, guesses[mode] * 10 ** ((dbm - first[mode][0]) / slopes[mode] / 20)) for mode in MODES]
-    return dict(zip(MODES, run(folder, osdi, parameters, second, name, keep=True)))
+    modes = list(curves)
+    first = dict(zip(modes, run(folder, osdi, parameters, [(mode, guesses[mode]) for mode in modes], name + "_first")))
+    second = [(mode, guesses[mode] * 10 ** ((dbm - first[mode][0]) / slopes[mode] / 20)) for mode in modes]
+    return dict(zip(modes, run(folder, osdi, parameters, second, name, keep=True)))

@@ -1,6 +1,6 @@
 """Long sweeps of the envelope model from the parameters that the model bench fitted.
 
-Usage: python3 -m kalvar_meas.model.sweeps RUN_DIR PLOT_DIR CSV_DIR
+Usage: python3 -m kalvar_meas.model.sweeps RUN_DIR PLOT_DIR CSV_DIR [--corners-only]
 
 RUN_DIR holds one folder a corner from signoff sim of the model_corners bench.
 """
@@ -28,6 +28,9 @@ LAG_SCALES = np.round(2.0 ** np.arange(-2, 2.01, 0.25), 4)
 LAGS = ("tau_attack", "tau_rise", "tau_fall", "tau_up", "tau_down")
 COMPARE_DBM = (-4.0, 1.0)
 ROW_DB = 6.0
+SCAN_STEPS_DB = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
+SCAN_PHASES_DEG = tuple(np.round(np.arange(-1.0, 6.01, 0.5), 2))
+STEP_ROWS_DB = (0.346, 0.879)
 
 
 def progress(text):
@@ -74,6 +77,53 @@ def scan(base, osdi, parameters, variants, name):
         return list(pool.map(one, range(len(variants))))
 
 
+def imd3_at(folder, osdi, parameters, dbm, modes):
+    """IMD3 in dBc of each mode with its tones set to dbm."""
+    curves = envelope.sweep(folder, osdi, parameters, dbm - 3, dbm + 3, 0.5, name="near", modes=modes)
+    found = envelope.search(folder, osdi, parameters, curves, dbm)
+    return {mode: found[mode][1] for mode in modes}
+
+
+def corner_scan(base, osdi, parameters, corner):
+    """Improvement at TARGET_DBM over SCAN_STEPS_DB and SCAN_PHASES_DEG, and at the fitted step and lead.
+
+    The frozen mode never leaves the default state, so it is run once and each point
+    runs the adaptive mode alone. Returns the grid (a row a phase step) and the fitted point.
+    """
+    folder = os.path.join(base, f"scan_{corner}_frozen")
+    os.makedirs(folder, exist_ok=True)
+    frozen = imd3_at(folder, osdi, parameters, TARGET_DBM, ("frozen",))["frozen"]
+    points = [(step, phase) for phase in SCAN_PHASES_DEG for step in SCAN_STEPS_DB]
+    points.append((parameters["gain1_db"] - parameters["gain0_db"], parameters["phase1_deg"] - parameters["phase0_deg"]))
+
+    def one(index):
+        step, phase = points[index]
+        folder = os.path.join(base, f"scan_{corner}_{index:02d}")
+        os.makedirs(folder, exist_ok=True)
+        variant = {**parameters, "gain1_db": parameters["gain0_db"] + step, "phase1_deg": parameters["phase0_deg"] + phase}
+        try:
+            return frozen - imd3_at(folder, osdi, variant, TARGET_DBM, ("adaptive",))["adaptive"]
+        except MeasurementError as error:
+            print(f"sweeps: {corner} point {step:g} dB, {phase:g} deg not measured: {error}", flush=True)
+            return float("nan")
+
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("KALVAR_MODEL_JOBS", "2"))) as pool:
+        values = list(pool.map(one, range(len(points))))
+    grid = np.array(values[:-1]).reshape(len(SCAN_PHASES_DEG), len(SCAN_STEPS_DB))
+    return grid, values[-1]
+
+
+def best_point(steps, phases, grid):
+    """Gain step, phase step and improvement of the best point of a scan grid, a row a phase step."""
+    grid = np.asarray(grid, dtype=float)
+    if grid.shape != (len(phases), len(steps)):
+        raise MeasurementError(f"a scan grid of {grid.shape} does not match {len(phases)} phases by {len(steps)} steps")
+    if not np.any(np.isfinite(grid)):
+        raise MeasurementError("the scan grid holds no measured point")
+    row, column = np.unravel_index(np.nanargmax(grid), grid.shape)
+    return float(steps[column]), float(phases[row]), float(grid[row, column])
+
+
 def band(values, improvements, floor):
     """Edges where the improvement crosses floor, linear between points, and whether it holds between them."""
     values = np.asarray(values, dtype=float)
@@ -108,6 +158,31 @@ def plot_levels(runs, out):
     plt.close(figure)
 
 
+def plot_corner_bands(scans, out):
+    figure, axis = plt.subplots(figsize=(5, 3.6), dpi=100)
+    for number, (corner, (grid, fitted)) in enumerate(scans.items()):
+        color = f"C{number}"
+        if np.nanmax(grid) >= ROW_DB:
+            axis.contourf(SCAN_STEPS_DB, SCAN_PHASES_DEG, np.nan_to_num(grid, nan=-99), levels=[ROW_DB, 99],
+                          colors=[color], alpha=0.15)
+            axis.contour(SCAN_STEPS_DB, SCAN_PHASES_DEG, np.nan_to_num(grid, nan=-99), levels=[ROW_DB],
+                         colors=[color], linewidths=1.2)
+        step, phase, value = best_point(SCAN_STEPS_DB, SCAN_PHASES_DEG, grid)
+        axis.plot(step, phase, "*", color=color, markersize=8)
+        axis.plot(*fitted[:2], "o", color=color, markersize=5,
+                  label=f"{corner}: fitted {fitted[2]:.1f} dB, best {value:.1f} dB")
+    for limit in STEP_ROWS_DB:
+        axis.axvline(limit, color="grey", linestyle=":", linewidth=0.9)
+    axis.set_xlabel("gain step (dB), dotted: the gain_step row")
+    axis.set_ylabel("phase step, lead (deg)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6, loc="upper left")
+    axis.set_title(f"Envelope model, {ROW_DB:g} dB of IMD3 improvement at {TARGET_DBM:g} dBm tones", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "model_corner_scan.png"))
+    plt.close(figure)
+
+
 def plot_scan(x, improvement, marks, xlabel, title, path):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(x, improvement, "o-", markersize=3)
@@ -124,18 +199,52 @@ def plot_scan(x, improvement, marks, xlabel, title, path):
     plt.close(figure)
 
 
+def run_corner_scan(runs, osdi, work, plots, tables):
+    """Scan every corner, write its table and plot, and print each corner's best point and band."""
+    scans = {}
+    for corner, (parameters, _) in runs.items():
+        count = len(SCAN_STEPS_DB) * len(SCAN_PHASES_DEG) + 1
+        progress(f"{corner}: corner scan of {count} points at {TARGET_DBM:g} dBm tones")
+        grid, fitted_value = corner_scan(work, osdi, parameters, corner)
+        fitted = (parameters["gain1_db"] - parameters["gain0_db"], parameters["phase1_deg"] - parameters["phase0_deg"],
+                  fitted_value)
+        scans[corner] = (grid, fitted)
+        step, phase, value = best_point(SCAN_STEPS_DB, SCAN_PHASES_DEG, grid)
+        print(f"scan_{corner}_fitted: step {fitted[0]:.3f} dB, lead {fitted[1]:.2f} deg, improvement {fitted[2]:.2f} dB")
+        print(f"scan_{corner}_best: step {step:g} dB, lead {phase:g} deg, improvement {value:.2f} dB")
+        for phase, row in zip(SCAN_PHASES_DEG, grid):
+            found = band(SCAN_STEPS_DB, row, ROW_DB)
+            held = "none" if found is None else f"{found[0]:.2f} to {found[1]:.2f} dB" + ("" if found[2] else ", gaps")
+            print(f"scan_{corner}_band at {phase:g} deg: {held}")
+    plot_corner_bands(scans, plots)
+
+    with open(os.path.join(tables, "model_corner_scan.csv"), "w") as handle:
+        handle.write("corner,gain_step_db,phase_step_deg,improvement_db\n")
+        for corner, (grid, fitted) in scans.items():
+            for phase, row in zip(SCAN_PHASES_DEG, grid):
+                for step, value in zip(SCAN_STEPS_DB, row):
+                    handle.write(f"{corner},{step:.4g},{phase:.4g},{value:.4g}\n")
+            handle.write(f"{corner}_fitted,{fitted[0]:.4g},{fitted[1]:.4g},{fitted[2]:.4g}\n")
+
+
 def main():
-    if len(sys.argv) != 4:
-        raise MeasurementError("usage: python3 -m kalvar_meas.model.sweeps RUN_DIR PLOT_DIR CSV_DIR")
-    runs_dir, plots, tables = sys.argv[1:]
+    arguments = [argument for argument in sys.argv[1:] if argument != "--corners-only"]
+    if len(arguments) != 3:
+        raise MeasurementError("usage: python3 -m kalvar_meas.model.sweeps RUN_DIR PLOT_DIR CSV_DIR [--corners-only]")
+    runs_dir, plots, tables = arguments
     os.makedirs(plots, exist_ok=True)
     os.makedirs(tables, exist_ok=True)
     work = os.path.join(tables, "sweeps")
     osdi = decks.compile_model(work)
     rows = []
+    runs = {corner: load(os.path.join(runs_dir, corner)) for corner in CORNERS}
+
+    # gain step and phase step at every corner
+    run_corner_scan(runs, osdi, work, plots, tables)
+    if len(arguments) != len(sys.argv) - 1:
+        return
 
     # levels at every corner, from the bench's own sweeps
-    runs = {corner: load(os.path.join(runs_dir, corner)) for corner in CORNERS}
     for corner, (_, curves) in runs.items():
         for level in np.arange(LEVELS[0], LEVELS[1] + 1e-9, 0.5):
             found = envelope.at_level(curves, level)
