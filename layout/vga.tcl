@@ -59,7 +59,7 @@ proc port_label {name index layer x y} {
 }
 
 # Keep these sizes equal to cells/vga.spice, which LVS compares
-set share_length [expr {(2600 - 70) / 260.0}]
+set share_length [expr {(1100 - 70) / 260.0}]
 set trim_side 2.2
 
 set pitch 5.8
@@ -210,6 +210,28 @@ set share_y [expr {-($share_length / 2.0 + 0.28)}]
 device rppd xr_share -6.0 $share_y w 1 l $share_length bar 0 guard 0
 rect metal2 -6.4 -18.91 -5.6 [expr {2 * $share_y}]
 rect metal2 -6.4 -0.2 0.0 0.2
+
+# Place the sink below the share diode, drain up to vga_bias and source to the row rail
+device sg13_lv_nmos xm_sink -2.96 -5.0 w 0.5 l 1.5 nf 1 viagate 0
+via 1 -3.9 -1.14
+rect metal2 -4.05 -5.22 -3.75 -1.14
+rect metal2 -2.12 -5.22 0.2 -4.78
+rect metal2 -0.2 -5.22 0.2 -2.88
+via 1 0.0 -2.88
+
+# Fold the gate divider into three columns between bias_hi and the rail
+device rppd xr_gate_top 0.0 [expr {-7.0 - 17.54 / 2.0 - 0.215}] w 0.5 l 17.54 bar 0 guard 0
+device rppd xr_gate_bottom1 1.6 [expr {-24.97 + 14.31 / 2.0 + 0.215}] w 0.5 l 14.31 bar 0 guard 0
+device rppd xr_gate_bottom2 3.2 [expr {-24.97 + 14.31 / 2.0 + 0.215}] w 0.5 l 14.31 bar 0 guard 0
+rect metal2 -6.4 -7.185 0.18 -6.815
+rect metal2 -0.18 -25.155 1.78 -24.785
+rect metal2 1.42 -10.415 3.38 -10.045
+rect metal2 3.02 -25.155 5.99 -24.785
+rect metal2 5.61 -25.155 5.99 -3.05
+
+# Tie the sink gate to the divider tap
+rect metal1 -2.7 -25.12 -2.4 -5.39
+rect metal1 -2.7 -25.12 0.23 -24.83
 
 # Switch the trim capacitor off vga_base at maximum bias
 device cap_cmim xc_trim 20.0 -8.0 w $trim_side l $trim_side
