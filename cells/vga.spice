@@ -1,6 +1,6 @@
 * Variable-gain cascode
 .subckt vga vga_base vga_bias vga_col vcc vss iref_vga bias_lo bias_hi pd_int
-+ rshare=1.1k cbyp=0.2p ctrim=7.26f wtrim=4u
++ rshare=1.15k cbyp=0.2p ctrim=7.26f wtrim=4u
 
 * The cell is drawn (layout/vga.tcl), so it carries no estimated wire loads: extraction gives them.
 * Keep every size here equal to the layout's, since LVS compares against this netlist.
@@ -45,17 +45,17 @@ xd_main vga_bias vga_bias vss vss npn13G2 Nx=1   ; 0.36 to 0.39 mA, bottom devic
 * bias_hi drives the share resistor from the glue's NOR gate. Raising it reverse-biases xd_share
 * at once, where an open switch below the resistor let its emitter float up on a dying current
 * and stretched the step to 0.25 ns.
-xd_share vga_bias vga_bias eshare vss npn13G2 Nx=1   ; share of about 9% before the sink returns part of it
-xr_share eshare bias_hi vss rppd w=1u l={(rshare-70)/260*1e-6}   ; 4.0 um, sets the share with the gate's NMOS
+xd_share vga_bias vga_bias eshare vss npn13G2 Nx=1   ; share of about 8%, less what the sink returns
+xr_share eshare bias_hi vss rppd w=1u l={(rshare-70)/260*1e-6}   ; 4.15 um, sets the share with the gate's NMOS
 
 * Take part of the step back at maximum bias, more on a fast die than a slow one
-* The sink's gate sits at 0.62 of bias_hi, near the MOS zero-temperature-coefficient bias, so its
-* current follows the NMOS threshold and vdd but hardly temperature. A slow die at low vdd keeps
-* more of the share step, where the output stage compresses earlier and needs it.
+* The sink's gate sits at 0.62 of bias_hi, so its current follows the NMOS threshold and vdd:
+* 4 to 5 uA on the slow process at 1.08 V, 9 uA at tt and 12 to 18 uA on the fast process at
+* 1.32 V. A slow die keeps more of the share step, because its output stage compresses earlier.
 xr_gate_top bias_hi gsink vss rppd w=0.5u l=17.54u   ; 9.1 kohm
 xr_gate_bottom1 gsink gate_split vss rppd w=0.5u l=14.31u   ; two of 7.45 kohm fold beside the top one
 xr_gate_bottom2 gate_split vss vss rppd w=0.5u l=14.31u   ; 50 uA from bias_hi at maximum bias in all
-xm_sink vga_bias gsink vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 11 uA at tt, 5 to 16 uA over the corners
+xm_sink vga_bias gsink vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; long channel keeps the fast-cold step above 0.35 dB
 
 * Bypass the mirror node and clamp it in power-down
 xc_bias vga_bias vss cap_cmim w={sqrt(cbyp/1.5e-15)*1e-6} l={sqrt(cbyp/1.5e-15)*1e-6}   ; grounds the shunt coil, retuned with it

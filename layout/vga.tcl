@@ -59,7 +59,7 @@ proc port_label {name index layer x y} {
 }
 
 # Keep these sizes equal to cells/vga.spice, which LVS compares
-set share_length [expr {(1100 - 70) / 260.0}]
+set share_length [expr {(1150 - 70) / 260.0}]
 set trim_side 2.2
 
 set pitch 5.8
@@ -212,10 +212,10 @@ rect metal2 -6.4 -18.91 -5.6 [expr {2 * $share_y}]
 rect metal2 -6.4 -0.2 0.0 0.2
 
 # Place the sink below the share diode, drain up to vga_bias and source to the row rail
-device sg13_lv_nmos xm_sink -2.96 -5.0 w 0.5 l 1.5 nf 1 viagate 0
+device sg13_lv_nmos xm_sink -2.71 -5.0 w 0.5 l 2 nf 1 viagate 0
 via 1 -3.9 -1.14
 rect metal2 -4.05 -5.22 -3.75 -1.14
-rect metal2 -2.12 -5.22 0.2 -4.78
+rect metal2 -1.62 -5.22 0.2 -4.78
 rect metal2 -0.2 -5.22 0.2 -2.88
 via 1 0.0 -2.88
 
