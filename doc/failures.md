@@ -97,6 +97,50 @@ writes rppd without its EXTBlock layer (111/0). The via pads on TopMetal1 are no
 bottom plates are reached by a Metal5 tab from a stack outside the plate, and the layout script
 adds EXTBlock over each rppd after Magic has written the GDS.
 
+**Step and lead fixed over the corners.** The model fitted at each locked corner from the
+netlist of 80e43e4 (`signoff sim benches/datasheet.toml model_corners`, then the corner scan of
+`make sweeps`) improved IMD3 at -1 dBm tones by 9.64 dB at tt but only 3.08, 3.55 and 3.89 dB at
+slow_cold, slow_hot and fast_hot. The scan placed the best points at 0.6 dB and 1.5 degrees (tt),
+1.0 dB and 0.5 degrees (slow_cold), 1.4 dB and 3.5 degrees (slow_hot) and 0.8 dB and
+4.5 degrees (fast_hot), while the VGA gave 0.46 to 0.52 dB with 1.0 to 1.7 degrees of lead, the
+lead falling as temperature rose. Every best step but tt's lies above the VGA's own 0.7 dB row.
+
+Probes of the VGA's own deck (benches/cells/vga_step.sp) on the schematic at the four corners
+split the step into its parts. With the trim switch held open the mirror step alone gave 0.36 to
+0.37 dB with 0.3 to 0.5 degrees of lag, so the trim capacitor gives about 2.2 degrees of lead but
+only 0.06 to 0.13 dB. The following were tried for a lead that grows with temperature, and none
+was kept:
+
+- The trim switch's source on vga_bias, on a divided Vbe, or its gate on a divider of bias_lo
+  (rhigh over rppd), so that it conducts less when cold. Near its threshold the switch follows vdd
+  and the NMOS process at least as much as temperature, so slow_hot got no more lead than tt, and
+  a partly conducting switch loses lead (0.9, 0.05, 0.13 and 0.92 degrees at tt, slow_cold,
+  slow_hot and fast_hot for the best divider).
+- A resistor in series with the switch. The lead falls steadily with the series resistance
+  (1.68, 1.05, 0.30, -0.41 and -0.69 degrees at tt for 0, 200, 500, 1000 and 2000 ohm) and the
+  step peaks near 500 ohm, so the resistors' own temperature and process spread (rhigh at most
+  -35% to +39% over the corners) moves the lead by well under a degree.
+
+A sink from vga_bias to mid, gated by bias_hi, made the step follow the corners in the order
+that the output stage needs (slow_hot, slow_cold and fast_hot above tt), but it is off when hot,
+so fast_hot took the largest step and the least lead (0.72 dB, 0.7 degrees). The share resistor
+is now 1.15 kohm, and a long NMOS sink from vga_bias, gated from a divider at 0.62 of bias_hi,
+returns 4 to 5 uA of the share at the slow corners, 9 uA at tt and 12 to 18 uA on the fast
+process at maximum bias. A first sink of 0.5 by 1.5 um left only 0.30 dB (schematic) at ff and
+-20 C, so it is now 2 um long. `signoff run signoff/vga.toml` at 85782f5 gives 0.590, 0.653,
+0.670 and 0.564 dB with 1.42, 1.72, 1.14 and 0.96 degrees at tt, slow_cold, slow_hot and
+fast_hot. The refitted model gives 13.31, 4.11, 4.61 and 4.38 dB of improvement. The lead still
+falls with temperature, which a static setting of the trim has to correct.
+
+On the whole circuit at 85782f5, `signoff sim signoff/kalvar.toml sparam --samples 0` gives steps
+of 0.587, 0.654, 0.671 and 0.558 dB with 1.58, 1.91, 1.30 and 1.09 degrees of lead at tt,
+slow_cold, slow_hot and fast_hot, and 0.399 dB at ff and -20 C. The two-tone bench at tt gives an
+improvement of 11.51 dB (9.68 dB before) and a loop lag of 0.693 ns, the p1db bench at slow_hot
+5.90 dBm (5.65 dBm before), and the power bench 38.0 mW at tt. The larger share slows the
+mirror's release at the slow corners. The block deck benches/blocks/vga_step.sp at slow_hot takes
+246 ps from the bias_lo edge to 90% of the falling step against 198 ps before (288 ps with the
+share alone, without the sink), and the model's fit at slow_hot reads 0.44 ns against 0.29 ns.
+
 ## Envelope loop
 
 **Comparator four times too slow.** The first comparator (PMOS pair into diode loads, a current
