@@ -134,7 +134,8 @@ falls with temperature, which a static setting of the trim has to correct.
 
 On the whole circuit at 85782f5, `signoff sim signoff/kalvar.toml sparam --samples 0` gives steps
 of 0.587, 0.654, 0.671 and 0.558 dB with 1.58, 1.91, 1.30 and 1.09 degrees of lead at tt,
-slow_cold, slow_hot and fast_hot, and 0.399 dB at ff and -20 C. The two-tone bench at tt gives an
+slow_cold, slow_hot and fast_hot, and 0.399 to 0.619 dB at the four crossed corners
+(`signoff sim benches/crossed.toml sparam`, least at fast_cold). The two-tone bench at tt gives an
 improvement of 11.51 dB (9.68 dB before) and a loop lag of 0.693 ns, and at slow_cold, slow_hot
 and fast_hot 4.65, 4.55 and 4.13 dB (3.47, 3.60 and 3.43 dB before), the p1db bench at slow_hot
 5.90 dBm (5.65 dBm before), and the power bench 38.0 mW at tt. The larger share slows the
