@@ -31,6 +31,7 @@ ROW_DB = 6.0
 SCAN_STEPS_DB = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
 SCAN_PHASES_DEG = tuple(np.round(np.arange(-1.0, 6.01, 0.5), 2))
 STEP_ROWS_DB = (0.346, 0.879)
+VGA_STEP_MAX_DB = 0.7
 
 
 def progress(text):
@@ -173,7 +174,8 @@ def plot_corner_bands(scans, out):
                   label=f"{corner}: fitted {fitted[2]:.1f} dB, best {value:.1f} dB")
     for limit in STEP_ROWS_DB:
         axis.axvline(limit, color="grey", linestyle=":", linewidth=0.9)
-    axis.set_xlabel("gain step (dB), dotted: the gain_step row")
+    axis.axvline(VGA_STEP_MAX_DB, color="grey", linestyle="-.", linewidth=0.9)
+    axis.set_xlabel("gain step (dB), dotted: gain_step row, dash-dot: the VGA's own row", fontsize=8)
     axis.set_ylabel("phase step, lead (deg)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=6, loc="upper left")
