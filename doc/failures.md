@@ -106,16 +106,17 @@ slow_cold, slow_hot and fast_hot. The scan placed the best points at 0.6 dB and 
 lead falling as temperature rose. Every best step but tt's lies above the VGA's own 0.7 dB row.
 
 Probes of the VGA's own deck (benches/cells/vga_step.sp) on the schematic at the four corners
-split the step into its parts. With the trim switch held open the mirror step alone gave 0.36 to
-0.37 dB with 0.3 to 0.5 degrees of lag, so the trim capacitor gives about 2.2 degrees of lead but
-only 0.06 to 0.13 dB. The following were tried for a lead that grows with temperature, and none
+split the step into its parts. With the trim switch's source moved to vga_bias, where the switch
+stays off at tt and at the slow corners, the mirror step alone gave 0.36 to 0.38 dB with 0.3 to
+0.5 degrees of lag, so the trim capacitor gives about 2.2 degrees of lead but only 0.06 to
+0.13 dB. The following were tried for a lead that grows with temperature, and none
 was kept:
 
 - The trim switch's source on vga_bias, on a divided Vbe, or its gate on a divider of bias_lo
   (rhigh over rppd), so that it conducts less when cold. Near its threshold the switch follows vdd
   and the NMOS process at least as much as temperature, so slow_hot got no more lead than tt, and
-  a partly conducting switch loses lead (0.9, 0.05, 0.13 and 0.92 degrees at tt, slow_cold,
-  slow_hot and fast_hot for the best divider).
+  a partly conducting switch loses lead (0.90, 0.05, 0.13 and 0.92 degrees at tt, slow_cold,
+  slow_hot and fast_hot with the source at half of vga_bias).
 - A resistor in series with the switch. The lead falls steadily with the series resistance
   (1.68, 1.05, 0.30, -0.41 and -0.69 degrees at tt for 0, 200, 500, 1000 and 2000 ohm) and the
   step peaks near 500 ohm, so the resistors' own temperature and process spread (rhigh at most
