@@ -76,9 +76,19 @@ Xmokn unbiased iref_cmp vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.
 Xmokp unbiased vss vdd vdd sg13_lv_pmos w=1u l=3.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; loses to Xmokn, but follows vdd on a slow ramp
 Xcok vss unbiased vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; 0.2 pF of gate, holds cmp low until the gain stages have settled
 
+* Drive the threshold switches from cmp, one inverter apart
+* The trip switch closes before the release switch opens on a falling cmp, so the charge
+* that the release switch dumps lands on ref with the trip tap already on it, and the
+* channel that the trip switch forms takes it back. Driven from cmpb and cmp, the release
+* switch opened first and kicked ref 4 mV down while cmpb stalled near its threshold.
+Xmseln sel_trip cmp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmselp sel_trip cmp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmreln sel_rel sel_trip vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmrelp sel_rel sel_trip vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * Switch the threshold from v_trip to v_rel once tripped
-Xmstrip v_trip cmpb ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; taps sit low, NMOS passes them
-Xmsrel v_rel cmp ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xmstrip v_trip sel_trip ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; taps sit low, NMOS passes them
+Xmsrel v_rel sel_rel ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; same as Xmstrip, so their charges cancel
 Xcref vdd ref vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.1 pF, Xckc adds 0.25 pF
 
 * Disable the bias, park both mirror nodes high

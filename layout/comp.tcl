@@ -55,6 +55,8 @@ set rows {
     Xmg1p    p 12   0.13 2  cmpb     t1       vdd      vdd
     Xmg2p    p 1    0.13 1  cmpb     ok       vdd      vdd
     Xmop     p 6    0.13 1  cmp      cmpb     vdd      vdd
+    Xmselp   p 2    0.13 1  sel_trip cmp      vdd      vdd
+    Xmrelp   p 2    0.13 1  sel_rel  sel_trip vdd      vdd
     Xmokbp   p 2    0.13 1  ok       pd_loc   ok_mid   vdd
     Xmokap   p 2    0.13 1  ok_mid   unbiased vdd      vdd
     }
@@ -67,8 +69,10 @@ set rows {
     Xmg1n    n 4    0.13 1  cmpb     t1       gate_mid vss
     Xmg2n    n 16   0.13 2  gate_mid ok       vss      vss
     Xmon     n 3    0.13 1  cmp      cmpb     vss      vss
-    Xmstrip  n 6    0.13 1  v_trip   cmpb     ref      vss
-    Xmsrel   n 6    0.13 1  v_rel    cmp      ref      vss
+    Xmseln   n 1    0.13 1  sel_trip cmp      vss      vss
+    Xmreln   n 1    0.13 1  sel_rel  sel_trip vss      vss
+    Xmstrip  n 6    0.13 1  v_trip   sel_trip ref      vss
+    Xmsrel   n 6    0.13 1  v_rel    sel_rel  ref      vss
     Xmokan   n 1    0.13 1  ok       unbiased vss      vss
     Xmokbn   n 1    0.13 1  ok       pd_loc   vss      vss
     }
