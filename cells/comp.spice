@@ -71,8 +71,17 @@ Xmokbn ok pd_loc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 Xmokap ok_mid unbiased vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xmokbp ok pd_loc ok_mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Flag a missing bias current
-Xmokn unbiased iref_cmp vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 25 uA once biased
+* Flag a missing bias current or a low supply
+Xmokn unbiased iref_cmp unbiased_low vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 25 uA once biased
+Xmokv unbiased_low vdd_ok vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Sense vdd against a PMOS threshold and a resistor drop
+Xmvdp vdd_gate vdd_gate vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrvd vdd_gate vdd_drop vss rppd w=0.5u l=50u  ; 26 k
+Xmvdn vdd_drop iref_cmp vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 25 uA
+Xmvdm vdd_ok vdd_gate vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmvdk vdd_ok iref_cmp vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of Xmvdn
+
 Xmokp unbiased vss vdd vdd sg13_lv_pmos w=1u l=3.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; loses to Xmokn, but follows vdd on a slow ramp
 Xcok vss unbiased vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; 0.2 pF of gate, holds cmp low until the gain stages have settled
 

@@ -22,6 +22,7 @@ set rows {
     Xmcasl   n 60   0.13 6  load_ref vcas     fold_ref vss
     Xmcasr   n 60   0.13 6  load_det vcas     fold_det vss
     Xmsinkr_a n 40  0.5  10 fold_det iref_cmp vss      vss
+    Xrvd_a   r 0.5  25   1  vdd_gate vdd_mid  -        -
     }
     {
     Xmsinkl_b n 40  0.5  10 fold_ref iref_cmp vss      vss
@@ -44,6 +45,7 @@ set rows {
     Xmsb     n 16   0.13 4  d2       a2       s3       vss
     Xmsa     n 16   0.13 4  o2       b2       s3       vss
     Xmstail_b n 24  0.5  6  s3       iref_cmp vss      vss
+    Xrvd_b   r 0.5  25   1  vdd_mid  vdd_drop -        -
     }
     {
     space    g 14   -    -  -        -        -        -
@@ -83,7 +85,10 @@ set rows {
     Xmbias   n 4    0.5  1  iref_cmp iref_cmp vss      vss
     Xmtailn  n 8    0.5  2  tail_p   iref_cmp vss      vss
     Xmcasn   n 1    3    1  vcas     vcas     vss      vss
-    Xmokn    n 2    0.5  1  unbiased iref_cmp vss      vss
+    Xmokn    n 2    0.5  1  unbiased iref_cmp unbiased_low   vss
+    Xmokv    n 4    0.5  1  unbiased_low   vdd_ok   vss      vss
+    Xmvdn    n 2    0.5  1  vdd_drop iref_cmp vss      vss
+    Xmvdk    n 1    0.5  1  vdd_ok   iref_cmp vss      vss
     Xcok     n 8    2    2  vss      unbiased vss      vss
     Xckc     n 10   2.2  1  ref      anti     ref      vss
     Xmenp    p 1    0.13 1  pd_loc   pdb_int  vdd      vdd
@@ -91,6 +96,8 @@ set rows {
     Xmoff_ok p 1    0.13 1  unbiased pdb_int  vdd      vdd
     Xmokp    p 1    3.3  1  unbiased vss      vdd      vdd
     Xcref    p 4    2    1  vdd      ref      vdd      vdd
+    Xmvdp    p 2    0.5  1  vdd_gate vdd_gate vdd      vdd
+    Xmvdm    p 2    0.5  1  vdd_ok   vdd_gate vdd      vdd
     }
 }
 set ports {v_det v_trip v_rel cmp vdd vss iref_cmp pdb_int}
@@ -310,12 +317,15 @@ foreach t $terminals {
 }
 
 # Join each net's tracks with a metal5 riser near the middle of its terminals.
-# Its metal4 landing must clear the metal4 stubs of the same channel.
+# Its metal4 landing must clear the metal4 stubs of the same channel. Risers keep
+# 2.4 um from the reference's riser, because every swinging net coupled onto ref
+# kicks the threshold at the comparator's own edge.
 set nets {}
 foreach k [dict keys $track_y] { set net [lindex [split $k ,] 1]; if {[lsearch $nets $net] < 0} { lappend nets $net } }
 set nets [lsort $nets]
 set riser [dict create]
 set taken {}
+set quiet {ref}
 foreach net $nets {
     set keys {}
     set sum 0.0
@@ -331,14 +341,17 @@ foreach net $nets {
     for {set step 0} {1} {incr step} {
         set xj [expr {$centre + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
         set clear 1
-        foreach xr $taken { if {abs($xj - $xr) < 0.8} { set clear 0; break } }
+        foreach {xr other} $taken {
+            set space [expr {$net in $quiet || $other in $quiet ? 2.4 : 0.8}]
+            if {abs($xj - $xr) < $space} { set clear 0; break }
+        }
         foreach key $keys {
             if {!$clear || ![dict exists $stubs $key]} { continue }
             foreach xs [dict get $stubs $key] { if {abs($xj - $xs) < 0.6} { set clear 0; break } }
         }
         if {$clear} { break }
     }
-    lappend taken $xj
+    lappend taken $xj $net
     dict set riser $net $xj
 }
 foreach net $nets {

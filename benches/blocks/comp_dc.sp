@@ -47,5 +47,19 @@ let trip_off_mv = (vup - vtrip)*1e3
 let rel_off_mv = (vdn - vrel)*1e3
 echo "rise_threshold_mv = $&trip_off_mv"
 echo "fall_threshold_mv = $&rel_off_mv"
+
+* Count the cmp edges on the triangle, two when clean
+* Reset tedge before each search, since a failed meas leaves the old value
+let edges = 0
+let j = 1
+while j < 10
+  let tedge = -1
+  meas tran tedge when v(cmp)=0.6 cross=$&j
+  if tedge > 0
+    let edges = j
+  end
+  let j = j + 1
+end
+echo "cmp_edges = $&edges"
 .endc
 .end

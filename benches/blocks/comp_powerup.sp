@@ -3,12 +3,14 @@
 .include ../../cells/comp.spice
 
 .options method=gear reltol=1e-4
-.param tramp=2u tbias=1.5u
+.param tramp=2u tbias=0.5u
 
 * Ramp vdd slowly from zero, hold it at the end
 vdd vdd 0 pwl(0 0 tramp {vdd} 'tramp + 0.5u' {vdd})
 
-* Source iref_cmp from a PMOS mirror on vdd as the bias block does, starting late
+* Source iref_cmp from a PMOS mirror on vdd as the bias block does. It starts near 0.3 V of
+* vdd, earlier than the whole circuit's bias (0.4 V at slow_cold), so the supply check alone
+* must hold cmp low over the rest of the ramp.
 icore core 0 pwl(0 0 tbias 0 'tbias + 10n' 50u)
 Xmref core core vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 Xmout iref_cmp core vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
@@ -31,16 +33,18 @@ Xcmp v_det v_trip v_rel cmp vdd 0 iref_cmp pdb_int comp
 Xload nand_y cmp vdd vdd 0 sg13g2_nand2_1
 Xwcmp cmp 0 cparasitic c=5f
 
-.save v(cmp) v(vdd) v(iref_cmp)
+.save v(cmp) v(vdd) v(iref_cmp) v(xcmp.ok)
 .tran 1n 2.5u
 
 .control
 run
-meas tran cmp_unbiased max v(cmp) from=0 to=1.49u
-meas tran cmp_biased max v(cmp) from=1.51u to=2.5u
-meas tran vdd_at_bias find v(vdd) at=1.51u
+meas tran cmp_unbiased max v(cmp) from=0 to=0.49u
+meas tran cmp_biased max v(cmp) from=0.51u to=2.5u
+meas tran vdd_at_bias find v(vdd) at=0.51u
+meas tran vdd_at_enable find v(vdd) when v(xcmp.ok)=0.5 rise=last
 echo "cmp_max_unbiased_v = $&cmp_unbiased"
 echo "cmp_max_biased_ramp_v = $&cmp_biased"
 echo "vdd_when_biased_v = $&vdd_at_bias"
+echo "vdd_when_enabled_v = $&vdd_at_enable"
 .endc
 .end
