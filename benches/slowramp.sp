@@ -24,10 +24,10 @@ Cscan scan_out 0 10f
 Rsrc rf_in 0 50
 Rload rf_out 0 50
 
-* Drive v_det through the sense follower's own output impedance, with the follower and its
-* hold capacitor in place. The drive stays open (1 Tohm) until the impedance is measured.
-* v_det is ramped at 0.5 mV/ns from 20 mV below the release tap to 20 mV above the trip
-* tap and back, after 5 ns flat, and held 10 ns at the end.
+* Drive v_det through the sense follower's own output impedance
+* The follower and its hold capacitor stay in place, and the drive stays open (1 Tohm)
+* until that impedance is measured. v_det then ramps at 0.5 mV/ns from 20 mV below the
+* release tap to 20 mV above the trip tap and back.
 .param rdrive=1e12 offset=0 v_trip_rest=0.3 v_rel_rest=0.29
 .param rate=0.5e6 margin=0.02 lead=5n tail=10n
 .csparam rate={rate}
@@ -58,7 +58,7 @@ ac lin 1 1e6 1e6
 let drive_ohm = mag(v(xdut.v_det))
 echo "slowramp: follower output impedance $&drive_ohm ohm, taps at rest $trip_rest V and $rel_rest V"
 
-* drive through that impedance, and add the sink's drop across it, taken at the start level twice
+* drive through that impedance, offset by the sink's drop across it at the start level
 alterparam rdrive = $&drive_ohm
 alterparam v_trip_rest = $trip_rest
 alterparam v_rel_rest = $rel_rest

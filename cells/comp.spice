@@ -74,29 +74,30 @@ Xmokbp ok pd_loc ok_mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 * Flag a missing bias current or a low supply
 Xmokn unbiased iref_cmp unbiased_low vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 25 uA once biased
 Xmokv unbiased_low vdd_ok vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmokp unbiased vss vdd vdd sg13_lv_pmos w=1u l=3.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; loses to Xmokn, but follows vdd on a slow ramp
+Xcok vss unbiased vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; 0.2 pF of gate, holds cmp low until the gain stages have settled
 
-* Sense vdd against a PMOS threshold and a resistor drop
+* Sense vdd above a PMOS threshold and a resistor drop
+* vdd_ok rises once the chain through Xmvdp and Xrvd carries half of Xmvdn's current, near
+* 0.91 V at tt, 0.95 V at slow_cold and 0.83 V at fast_hot. Below that the gain stages lack
+* headroom and cmp went high with v_det 100 mV under the tap.
 Xmvdp vdd_gate vdd_gate vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrvd vdd_gate vdd_drop vss rppd w=0.5u l=50u  ; 26 k
 Xmvdn vdd_drop iref_cmp vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 25 uA
 Xmvdm vdd_ok vdd_gate vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xmvdk vdd_ok iref_cmp vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of Xmvdn
 
-Xmokp unbiased vss vdd vdd sg13_lv_pmos w=1u l=3.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; loses to Xmokn, but follows vdd on a slow ramp
-Xcok vss unbiased vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; 0.2 pF of gate, holds cmp low until the gain stages have settled
-
 * Drive the threshold switches from cmp, one inverter apart
-* The trip switch closes before the release switch opens on a falling cmp, so the charge
-* that the release switch dumps lands on ref with the trip tap already on it, and the
-* channel that the trip switch forms takes it back. Driven from cmpb and cmp, the release
-* switch opened first and kicked ref 4 mV down while cmpb stalled near its threshold.
+* On a falling cmp the trip switch closes before the release switch opens, so the release
+* switch's channel charge lands on ref with the trip tap already on it. Driven from cmpb,
+* the trip switch stayed open while cmpb stalled near its threshold on a slow release.
 Xmseln sel_trip cmp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmselp sel_trip cmp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xmreln sel_rel sel_trip vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmrelp sel_rel sel_trip vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Switch the threshold from v_trip to v_rel once tripped
-Xmstrip v_trip sel_trip ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; taps sit low, NMOS passes them
+Xmstrip v_trip sel_trip ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; taps sit low, NMOS passes them; closed in power-down, so ref rests on its tap
 Xmsrel v_rel sel_rel ref vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; same as Xmstrip, so their charges cancel
 Xcref vdd ref vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.1 pF, Xckc adds 0.25 pF
 

@@ -486,6 +486,98 @@ at 107.0 mV, so there the rising threshold lies below tap 7 (104.4 mV).
 With the new layout the whole-circuit trip bench at tt gives a trip at -0.08 dBm and a release
 at -1.14 dBm (hysteresis 1.06 dB).
 
+**Comparator chattered on a slow release in the whole circuit.** The slow-ramp deck
+(benches/slowramp.sp) drives v_det through the sense follower's own output impedance (576 ohm
+at tt, 677 at slow_cold, 695 at slow_hot and 496 at fast_hot, from an AC run at the operating
+point) at 0.5 mV/ns up through the trip tap and back through the release tap. On the
+comparator of commit 80e43e4 cmp made 4 edges at tt and slow_cold and 6 at slow_hot and
+fast_hot instead of 2, always at the release. The comp_dc block deck's 1 mV/ns triangle gave
+4 edges at tt, slow_cold and slow_hot and 2 at fast_hot. A probe of the whole circuit at
+slow_hot showed cmpb rising slowly near the threshold and stalling at 0.64 V while cmp fell to
+0.22 V. As cmp fell, the release switch Xmsrel opened and pushed ref 5.2 mV down (v_rel
+4.6 mV, v_trip 3.6 mV and rep_e 2.3 mV with it) within 0.4 ns. The trip switch Xmstrip, whose
+gate was cmpb, had not closed, because its source sits near 0.3 V and cmpb never reached about
+0.75 V. The comparator then saw v_det above ref again and cmp rose.
+
+Driving only the trip switch from an inverter of cmp was not enough. The release switch still
+opened first, with cmp, and kicked ref 4 mV down before the inverter's output rose, so comp_dc
+still chattered at slow_hot. Both switches now hang off one inverter chain from cmp (sel_trip,
+then sel_rel), so on a falling cmp the trip switch closes before the release switch opens,
+and the release switch's channel charge lands on ref with the trip tap already on it. The
+two switches are equal, so the charge that one releases the other takes back. cmpb and cmp
+lose the switch gates, which makes the comparator slightly faster. In power-down cmp is held
+low, so the trip switch is closed and ref rests on v_trip (both 6.1 mV on the ready bench at
+slow_hot), which needed no change. The tap capacitors stay on rep_e.
+
+| Figure | Before (80e43e4) | After | Run |
+|---|---|---|---|
+| slowramp cmp edges, tt / slow_cold / slow_hot / fast_hot | 4 / 4 / 6 / 6 | 2 / 2 / 2 / 2 | slowramp deck through signoff sim |
+| comp_dc cmp edges, same corners | 4 / 4 / 4 / 2 | 2 / 2 / 2 / 2 | make blocks deck, schematic |
+| comp_dc falling threshold at slow_hot (mV) | -7.7 | -7.0 | same |
+| comp delay, Magic netlist (ns) | 0.418 / 0.562 / 0.555 / 0.397 | 0.412 / 0.555 / 0.546 / 0.394 | signoff run signoff/comp.toml |
+| comp delay, schematic (ns) | 0.337 / 0.455 / 0.444 / 0.340 | 0.321 / 0.435 / 0.421 / 0.331 | signoff sim signoff/comp.toml delay --schematic |
+| ready_ns at slow_hot | 48.54 | 48.64 | signoff sim signoff/kalvar.toml ready |
+
+The figures after the change are from commit 9531e48 (the first fix alone, e3f9c88, gave
+the same edges). Those before are from the same decks on 80e43e4, the slow-ramp deck in its
+first form (12 mV past each tap), and the delays before from `signoff sim signoff/comp.toml
+delay` on a copy of 80e43e4, which simulates the same Magic netlist. On the first fix the
+trip bench at slow_cold stopped at 28 ns, the ramp's peak, with a time step too small in the
+output stage's top HBT (xdut.xpa.xq_top1), while tt, slow_hot and fast_hot ran. The same
+deck ran through at 9531e48. This was not probed further.
+
+**cmp high on a slow supply ramp, whole circuit.** A probe of the startup deck's 1 ms ramp at
+slow_cold (cmp, iref_cmp and the bias flag saved) showed iref_cmp there from about 0.39 V of
+vdd, so the bias flag cleared at once, and cmp and bias_hi high while vdd passed 0.70 to
+0.79 V. The flag only asked for a bias current, and the gain stages need more supply than the
+bias cell does. The comp_powerup block deck now starts the bias near 0.3 V of vdd (0.28 to
+0.34 V over the corners), and on the comparator of 80e43e4 cmp then reached 0.90, 0.86 and
+0.74 V at slow_cold, slow_hot and fast_hot. The flag now also waits for vdd_ok. A PMOS diode
+and a 26 kohm resistor carry 25 uA from the comparator's mirror, and a copy of the diode's
+current must beat half of that, so vdd_ok rises once vdd exceeds the diode's Vsg plus about
+0.32 V. The stages' need tracks the PMOS threshold in the same way: 0.90 V at slow_cold and
+0.75 V at fast_hot against 0.55 and 0.41 V of PMOS threshold. The resistor length was chosen
+on comp_powerup.
+
+| Sense chain | vdd when enabled, slow_cold / slow_hot / tt / fast_hot (V) | Result |
+|---|---|---|
+| PMOS diode into an NMOS gate (Vtp plus Vtn) | 0.995 / 0.858 / 0.838 / 0.621 | cmp high at fast_hot from 0.62 to 0.75 V |
+| Diode and 15 kohm (30 um) | 0.847 / not run / not run / 0.730 | cmp high at slow_cold from 0.87 to 0.90 V |
+| Diode and 23 kohm (45 um) | 0.926 / not run / not run / 0.808 | clean, 26 mV above the need at slow_cold |
+| Diode and 26 kohm (50 um), kept | 0.952 / 0.967 / 0.908 / 0.833 | clean at every corner |
+| Diode and 28 kohm (55 um) | 0.977 / 0.995 / 0.934 / 0.858 | clean, 85 mV below vdd at slow_hot |
+| Diode and 33 kohm (65 um) | 1.029 / 1.051 / 0.985 / 0.909 | too close to the 1.08 V supply |
+
+The kept chain enables at 0.85, 0.83, 0.90 and 0.89 V at fast_cold, fast_hot_low, slow_cold_bcs
+and fast_hot_wcs. With it comp_powerup gives cmp at most 0.20 V at slow_cold, 0.12 V at slow_hot
+and tt and 0.05 V at fast_hot once biased, the probe of the 1 ms ramp at slow_cold keeps cmp
+below 0.11 V with the flag clearing near 0.8 V, and the comparator draws 29 uA more (comp_dc,
+4.09 mA at tt). The bias flag clears 19.8 ns after the pd edge on the ready bench at slow_hot,
+against 18.5 ns on 80e43e4, still ahead of the threshold (48.6 ns). The first drawing of the
+five devices and the resistor (two 25 um halves) raised t1's wiring from 22.2 to 24.4 fF and
+its coupling to ref from 0.54 to 1.46 fF, because the greedy placement of the Metal5 risers
+moved t1's next to ref's, and the delay row rose by up to 6 ps. Risers now keep 2.4 um from
+ref's riser, which gives 23.5 fF on t1, 0.98 fF to ref and the delays in the table above.
+The block grew from 13,997 to 16,370 um2.
+
+**Start-up at fast_hot_wcs, and a stall after the pd release at fast_hot.** With the supply
+check in the bias flag, the startup deck runs through at the crossed corner fast_hot_wcs with
+its 100 ns largest step on the 1 ms ramp (`signoff sim benches/crossed.toml startup --corner
+fast_hot_wcs --samples 0` at 9531e48): 0.69 ns after the fast ramp, 0 ns after the slow ramp
+and 16.1 ns after the pd release. A probe of that slow ramp alone kept cmp below 3 mV and
+bias_hi below 21 mV, with the flag clearing near 0.89 V of vdd. At the locked corners the same
+deck gave 1.76, 10.43 and 10.61 ns at tt, slow_cold and slow_hot, but at fast_hot it stopped
+2.3 ns after the pd release of its second case, with a time step too small in the extracted
+VGA's HBT xdut.xvga.x8 as the stage turned on. The deck ran through there on a copy of
+80e43e4 (0.13 ns). A probe of that case up to the stall on both netlists showed iref_vga,
+vga_bias, iref_cmp, cmp and bias_hi within about 2 mV of each other, so it is the VGA's turn-on
+stall recorded above under Whole circuit, which the changed comparator only moved onto a
+different step sequence. A 0.25 ns largest step on the pd-release case alone runs the deck at
+every corner: 1.76 / 10.43 / 10.61 / 0.13 ns (slow ramp 0 ns, pd release 18.3 / 23.8 / 22.5 /
+15.1 ns) at tt, slow_cold, slow_hot and fast_hot, and 0.69 ns at fast_hot_wcs, each run taking
+141 to 165 s against 116 to 262 s for the deck as it is, with the machine shared. That deck
+change is not in this commit.
+
 ## Bias
 
 **Cascode bias in triode.** The cascode gate of the reference mirror sat at 0.09 V with the first
