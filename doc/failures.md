@@ -570,9 +570,8 @@ deck gave 1.76, 10.43 and 10.61 ns at tt, slow_cold and slow_hot, but at fast_ho
 2.3 ns after the pd release of its second case, with a time step too small in the extracted
 VGA's HBT xdut.xvga.x8 as the stage turned on. The deck ran through there on a copy of
 80e43e4 (0.13 ns). A probe of that case up to the stall on both netlists showed iref_vga,
-vga_bias, iref_cmp, cmp and bias_hi within about 2 mV of each other, so it is the VGA's turn-on
-stall recorded above under Whole circuit, which the changed comparator only moved onto a
-different step sequence. A 0.25 ns largest step on the pd-release case alone runs the deck at
+vga_bias, iref_cmp, cmp and bias_hi within about 2 mV of each other, so it is most likely the
+VGA's turn-on stall recorded under Whole circuit, met here on a different step sequence. A 0.25 ns largest step on the pd-release case alone runs the deck at
 every corner: 1.76 / 10.43 / 10.61 / 0.13 ns (slow ramp 0 ns, pd release 18.3 / 23.8 / 22.5 /
 15.1 ns) at tt, slow_cold, slow_hot and fast_hot, and 0.69 ns at fast_hot_wcs, each run taking
 141 to 165 s against 116 to 262 s for the deck as it is, with the machine shared. That deck
