@@ -526,6 +526,19 @@ trip bench at slow_cold stopped at 28 ns, the ramp's peak, with a time step too 
 output stage's top HBT (xdut.xpa.xq_top1), while tt, slow_hot and fast_hot ran. The same
 deck ran through at 9531e48. This was not probed further.
 
+The slow-ramp deck also gives 2 edges at the four crossed corners of benches/crossed.toml. The
+rows that the comparator reaches were run on the whole circuit at 9531e48:
+
+| Bench (signoff sim ... --samples 0) | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| trip, trip / release (dBm) | 0.003 / -1.144 | 0.473 / -1.149 | -0.191 / -1.644 | -0.257 / -1.351 |
+| trip, hysteresis (dB) | 1.148 | 1.622 | 1.454 | 1.095 |
+| testmode, trip tap / release tap / errors | 8 / 5 / 0 | 8 / 4 / 0 | 7 / 4 / 0 | 8 / 5 / 0 |
+| ready, ready_ns | 38.73 | 37.42 | 48.64 | 35.64 |
+| burst, errors | 0 | 0 | 0 | 0 |
+| twotone, loop lag (ns) / IMD3 improvement (dB) | 0.697 / 9.59 | | | |
+| model, IMD3 improvement / best (dB) | 9.63 / 10.3 | | | |
+
 **cmp high on a slow supply ramp, whole circuit.** A probe of the startup deck's 1 ms ramp at
 slow_cold (cmp, iref_cmp and the bias flag saved) showed iref_cmp there from about 0.39 V of
 vdd, so the bias flag cleared at once, and cmp and bias_hi high while vdd passed 0.70 to
