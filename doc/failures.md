@@ -526,6 +526,15 @@ trip bench at slow_cold stopped at 28 ns, the ramp's peak, with a time step too 
 output stage's top HBT (xdut.xpa.xq_top1), while tt, slow_hot and fast_hot ran. The same
 deck ran through at 9531e48. This was not probed further.
 
+On the model bench's static run at slow_hot, where the chatter was first seen, cmp now falls
+once at 95.28 ns, against three edges at 94.48, 95.36 and 96.09 ns with the comparator of
+80e43e4 in the same netlist (`KALVAR_MODEL_JOBS=1 signoff sim signoff/kalvar.toml model
+--corner slow_hot --samples 0`, and its static deck rerun with the older comparator). That run
+now logs a singular matrix at node q.xblocks.xvga.x25.qnpn13g2#baseBP during the dynamic gmin
+stepping of the transient's operating point, which the model's deck runner counts as a failed
+run, so the bench stops at slow_hot. The older comparator gives no such warning. This was not
+probed, and the model's rows are set at tt, where the bench runs (9.63 dB).
+
 The slow-ramp deck also gives 2 edges at the four crossed corners of benches/crossed.toml. The
 rows that the comparator reaches were run on the whole circuit at 9531e48:
 
