@@ -3,7 +3,7 @@
 # Rows from the bottom up, each a table: name, type, total width, length, fingers, drain,
 # gate, source, body. A resistor has its ends in the drain and gate columns and lies along
 # the row (type r) or across it (type s), and type g leaves a space. Large devices are drawn
-# as parallel units and the 2 k resistor as two series halves, which LVS merges.
+# as parallel units and the 2 k and 26 k resistors as two series halves, which LVS merges.
 set rows {
     {
     Xmdum1   p 10   0.25 1  tail     tail     tail     tail
@@ -85,8 +85,8 @@ set rows {
     Xmbias   n 4    0.5  1  iref_cmp iref_cmp vss      vss
     Xmtailn  n 8    0.5  2  tail_p   iref_cmp vss      vss
     Xmcasn   n 1    3    1  vcas     vcas     vss      vss
-    Xmokn    n 2    0.5  1  unbiased iref_cmp unbiased_low   vss
-    Xmokv    n 4    0.5  1  unbiased_low   vdd_ok   vss      vss
+    Xmokn    n 2    0.5  1  unbiased iref_cmp unbiased_low vss
+    Xmokv    n 4    0.5  1  unbiased_low vdd_ok vss      vss
     Xmvdn    n 2    0.5  1  vdd_drop iref_cmp vss      vss
     Xmvdk    n 1    0.5  1  vdd_ok   iref_cmp vss      vss
     Xcok     n 8    2    2  vss      unbiased vss      vss
