@@ -38,10 +38,12 @@ save i(vcc) i(vdd)
 tran 0.1n 2100n 0 0.5n
 wrdata startup_fast.txt i(vcc) i(vdd)
 
-* fast ramp, pd released after it
+* Fast ramp, pd released after it
+* The VGA's HBTs stalled with a timestep too small 2.3 ns after the release at fast_hot on a
+* 0.5 ns largest step, so this case takes 0.25 ns.
 alterparam release=100n
 reset
-tran 0.1n 2200n 0 0.5n
+tran 0.1n 2200n 0 0.25n
 wrdata startup_release.txt i(vcc) i(vdd)
 
 * slow ramp, pd held low
