@@ -1,13 +1,16 @@
 * Interstage T network
 .subckt match_mid vga_col pa_base pa_bias vcc vss
-+ lcol=940p cs=1.06p lsh=126p lse=142p
++ lcol=940p cs=1.06p lsh=300p lse=142p
 
 * Feed the VGA collector
 xl_feed vga_col vcc coil l={lcol}   ; 165 ohm at 28 GHz, carries the VGA current
 
 * Block DC, feed the PA base from its mirror node
 xc_block vga_col mid cap_cmim w={(sqrt(0.0256+6*cs*1e15)-0.16)/3*1e-6} l={(sqrt(0.0256+6*cs*1e15)-0.16)/3*1e-6}   ; 5 ohm at 28 GHz
-xl_shunt mid pa_bias coil l={lsh}   ; 22 ohm, carries the base current
+* Keep the shunt coil large, so little of the VGA current bypasses the output stage's base.
+* At 126 pH the VGA saw about 6 ohm and its collector current peaked at 1.3 times its DC
+* at the slow corners with -1 dBm tones, which compressed it; 300 pH gives about 2.4 dB more gain.
+xl_shunt mid pa_bias coil l={lsh}   ; 53 ohm, carries the base current
 xl_series mid pa_base coil l={lse}   ; 25 ohm, with xl_shunt sets the base match
 
 * Add estimated wire load
