@@ -19,10 +19,9 @@ xr_base2 pa_base base2 vss rsil w=4u l=15.9u   ; matches xr_base1
 xr_base3 pa_base base3 vss rsil w=4u l=15.9u   ; matches xr_base1
 
 * Tie the top base to vcc through ballast and bypass
-* A replica of one stack emitter draws its current through the ballast and sets the top base
-* about 50 mV below vcc. At the envelope peak the top device's base-collector junction is forward
-* biased by the whole collector swing, and at 85 C it then conducts, so the drop keeps the
-* fast_hot stage off its knee. The replica is cut with the mirror node in power-down.
+* A replica of one stack emitter pulls the top base about 50 mV below vcc through the ballast.
+* At the envelope peak the whole collector swing forward-biases the top device's base-collector
+* junction, which conducts at 85 C, so the drop delays the knee. pa_bias cuts it in power-down.
 xr_top vcc top vss rsil w=2u l={(rtop-2.25)*2/7*1e-6}   ; 50 mV at 0.6 mA
 xq_drop top pa_bias vss vss npn13G2 Nx=1   ; stack density, 0.5 to 0.7 mA over the corners
 xc_top top vss cap_cmim w=45u l=45u   ; 3 pF, 2 ohm at 28 GHz
@@ -35,9 +34,8 @@ xd1 pa_bias pa_bias eref vss npn13G2 Nx=1   ; 0.25 mA an emitter
 xd2 pa_bias pa_bias eref vss npn13G2 Nx=1   ; matches xd1
 
 * Set the mirror ratio with a shared emitter resistor
-* The resistor is rhigh, whose negative temperature coefficient raises the ratio at -20 C and
-* lowers it at 85 C against the PTAT reference, so the stack current stays within 15 to 22 mA
-* over the corners. On rsil it fell to 10.6 mA at slow_cold, where the stage then compressed early.
+* rhigh's negative temperature coefficient raises the ratio at -20 C and lowers it at 85 C against
+* the PTAT reference, so the stack stays within 15 to 22 mA over the corners (10.6 to 25.5 mA on rsil).
 xr_deg eref vss vss rhigh w=20u l={(rdeg-8)*20/1360*1e-6}   ; 19 mA in the stack from 0.5 mA at tt
 
 * Bypass the mirror node and clamp it in power-down

@@ -20,6 +20,7 @@ xmatch_mid mid_in mid_out pa_bias vcc_vga 0 match_mid
 vprobe_mid mid_out pa_base dc 0
 xpa pa_base pa_bias pa_col vcc_pa 0 iref_pa pd_int pa_out
 vprobe_pa pa_col out_in dc 0
+* The collector feed has its own source, so a probe can lift it alone.
 vsupply_out vcc_pa vcc_out dc 0
 xmatch_out out_in rf_out vcc_out 0 match_out
 

@@ -97,6 +97,68 @@ writes rppd without its EXTBlock layer (111/0). The via pads on TopMetal1 are no
 bottom plates are reached by a Metal5 tab from a stack outside the plate, and the layout script
 adds EXTBlock over each rppd after Magic has written the GDS.
 
+**Frozen IMD3 spread over the corners.** With -1 dBm tones the frozen IMD3 was -36.4 dBc at tt
+but -30.3 and -29.6 dBc at slow_cold and slow_hot (make imd3-corners), and 12% more stack current
+had moved slow_hot by only 0.2 dB. The RF chain was probed alone, with its references from the bias
+cell and default bias, on a slow single-tone ramp (benches/blocks/pa_stages.sp). Each node was
+demodulated over ten-cycle windows, and each stage's gain compared between a small-signal window
+and the window at +5 dBm of output, the envelope peak of two -1 dBm tones:
+
+| Corner | Stack (mA) | VGA (mA) | VGA compression (dB) | Output stage compression (dB) / AM-PM (deg) | Chain (dB) | Least top Vce (V) | pa_bias shift (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 16.4 | 3.9 | 0.08 | 0.32 / -1.6 | 0.36 | 0.23 | -0.6 |
+| slow_cold | 10.6 | 2.9 | 0.28 | 0.64 / -2.7 | 0.85 | 0.28 | -1.0 |
+| slow_hot | 16.4 | 4.0 | 0.38 | 0.65 / -3.1 | 0.97 | 0.24 | -1.7 |
+| fast_hot | 25.5 | 5.3 | 0.02 | 0.34 / -3.7 | 0.48 | 0.20 | -0.4 |
+
+The mirror node pa_bias moved by under 2 mV and the stack's base current by 3 to 7 uA (beta 280 to
+720), so the bias node is not the cause. Three further probes on the same ramp split the rest.
+Lifting only the collector feed by 0.1 V cut the output stage's compression at slow_hot from 0.65
+to 0.52 dB, while lifting the whole stage supply by 0.1 V (bottom headroom) left it at 0.64 dB. At
+slow_cold, 0.2 mA more reference (stack 18.8 mA) cut it from 0.64 to 0.31 dB, while the collector
+lift gave only 0.59 dB. Each corner thus compresses for its own reason, all in or around the
+output stage:
+
+- At slow_cold the stack ran at 10.6 mA. The reference is PTAT, and the rsil resistor under the
+  reference diode has a positive temperature coefficient, so the mirror ratio also fell at -20 C.
+- At the hot corners the top device's base sits at vcc and its collector swings about 0.62 V below
+  vcc at the peak, so its base-collector junction is forward biased by the whole swing at every
+  corner, and at 85 C it conducts. This also gave the large AM-PM at fast_hot.
+- At both slow corners the output stage's gain is 2.4 to 3.4 dB lower, so the VGA's collector
+  current peaked at 1.5 and 1.3 times its DC. The VGA saw only about 6 ohm from match_mid, whose
+  126 pH shunt coil took much of its current past the output stage's base.
+
+**Fix of the corner spread.** Three changes, each at one of these causes. The reference diode's
+emitter resistor is now rhigh, whose negative temperature coefficient raises the mirror ratio at
+-20 C and lowers it at 85 C, for a stack current of 18.6, 15.0, 16.0 and 21.7 mA at tt, slow_cold,
+slow_hot and fast_hot (benches/blocks/pa_bias_op.sp). One emitter at the stack's density draws
+its current through an 80 ohm top-base ballast, which holds the top base about 50 mV below vcc and
+is cut with pa_bias in power-down. match_mid's shunt coil is 300 pH, which gives about 2.4 dB more
+gain at every corner, with k_min still above 17 at tt on the block bench (benches/blocks/rf_sparam.sp). The frozen
+two-tone run of the chain alone (benches/blocks/pa_twotone.sp), which gave -36.8, -30.4, -29.8 and
+-37.2 dBc before against -36.4, -30.3, -29.6 and -33.8 dBc on the whole circuit, now gives -39.0,
+-34.4, -32.0 and -38.9 dBc. A larger top-base drop (0.13 V) helped only fast_hot, most likely because at
+slow_hot the bottom device then reached its own knee at 1.45 V of vcc (least bottom Vce 0.45 V). A series coil of 40 pH
+with the shunt coil at 300 pH gave 5 dB more gain and -41.4 dBc at tt, which would leave the
+step between the bias states far larger than tt needs.
+
+On the whole circuit with the extracted core (`signoff sim signoff/kalvar.toml twotone --corner
+tt,slow_cold,slow_hot,fast_hot --samples 0 -j 3`, netlist of 6fa7c0b) the change moved:
+
+| Corner | Frozen IMD3 (dBc) | Adaptive IMD3 (dBc) | Improvement (dB) | Gain (dB) |
+|---|---|---|---|---|
+| tt | -36.4 to -39.1 | -46.1 to -48.3 | 9.68 to 9.25 | 27.4 to 29.9 |
+| slow_cold | -30.3 to -34.4 | -33.8 to -41.9 | 3.47 to 7.51 | 23.8 to 27.0 |
+| slow_hot | -29.6 to -31.9 | -33.2 to -36.6 | 3.60 to 4.67 | 21.6 to 24.0 |
+| fast_hot | -33.8 to -39.0 | -37.2 to -42.8 | 3.43 to 3.78 | 30.5 to 32.3 |
+
+The gain is from the sparam bench at the same netlist, which also gives a gain step of 0.455 to
+0.515 dB, k_min of at least 4.37 (fast_hot at -20 C) and b1_min of at least 0.0037. pq at tt rose
+from 38.2 to 42.3 mW (power bench). Every corner now compresses less, but the spread of the frozen
+IMD3 is still about 7 dB, now between tt and fast_hot on one side and slow_hot on the other. Scaled
+from the corner scan of the envelope model by the frozen IM3 amplitude, the step that each corner
+needs is now about 0.44 dB at tt and fast_hot, 0.72 dB at slow_cold and 0.96 dB at slow_hot.
+
 ## Envelope loop
 
 **Comparator four times too slow.** The first comparator (PMOS pair into diode loads, a current
