@@ -206,6 +206,15 @@ IMD3 is still about 7 dB, now between tt and fast_hot on one side and slow_hot o
 from the corner scan of the envelope model by the frozen IM3 amplitude, the step that each corner
 needs is now about 0.44 dB at tt and fast_hot, 0.72 dB at slow_cold and 0.96 dB at slow_hot.
 
+**Mirror resistor off rhigh.** The specification builds the circuit on rppd, rsil and cap_cmim, and
+rhigh is none of them, so the output stage's mirror resistor moved to rppd, whose resistance is
+nearly flat in temperature. The stack then runs at 19.0, 13.1, 16.7 and 27.4 mA at tt, slow_cold,
+slow_hot and fast_hot (benches/blocks/pa_bias_op.sp), against 18.6, 15.0, 16.0 and 21.7 mA on rhigh.
+The frozen two-tone run of the chain alone (benches/blocks/pa_twotone.sp) gives -38.9, -33.4, -32.1
+and -38.8 dBc, against -39.0, -34.4, -32.0 and -38.9 dBc on rhigh, so rppd gives up 1 dB at
+slow_cold alone. Holding the stack flat at -20 C on rppd would need a reference current with less
+PTAT in it, which the bias cell does not make today.
+
 ## Envelope loop
 
 **Comparator four times too slow.** The first comparator (PMOS pair into diode loads, a current
