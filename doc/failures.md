@@ -215,6 +215,28 @@ and -38.8 dBc, against -39.0, -34.4, -32.0 and -38.9 dBc on rhigh, so rppd gives
 slow_cold alone. Holding the stack flat at -20 C on rppd would need a reference current with less
 PTAT in it, which the bias cell does not make today.
 
+**IMD3 at the corners with both changes.** With the output stage's corner fix (mirror resistor on
+rppd) and the process-following VGA step together, the two-tone bench (`signoff sim
+signoff/kalvar.toml twotone --corner tt,slow_cold,slow_hot,fast_hot` at 52a7e0c, extracted core)
+gives:
+
+| Corner | Frozen IMD3 (dBc) | Adaptive IMD3 (dBc) | Improvement (dB) | Step (dB) / lead (deg), sparam |
+|---|---|---|---|---|
+| tt | -38.9 | -46.0 | 7.08 | 0.586 / 1.58 |
+| slow_cold | -33.1 | -41.8 | 8.70 | 0.654 / 1.91 |
+| slow_hot | -31.7 | -37.3 | 5.52 | 0.671 / 1.30 |
+| fast_hot | -38.8 | -42.4 | 3.58 | 0.557 / 1.09 |
+
+slow_cold now holds its 6 dB row. The spread of the frozen IMD3 is 7.2 dB, between tt and fast_hot
+on one side and slow_hot on the other, so the step was set on the old chain and is now too large at
+tt and fast_hot (about 0.44 dB needed there) and too small at slow_hot (about 0.96 dB needed, above
+the VGA's own 0.7 dB row). The tt improvement fell from 9.6 to 7.1 dB for that reason, still above
+the specification's 6 dB. fast_hot also lacks lead: the model at 85 C wants about 4 degrees, and
+the trim switch gives less lead as temperature rises, so a lead that follows temperature needs the
+linearizer mode that "Beyond the specification" allows, which is not built. These are the third
+recorded attempts at imd3_slow_hot and imd3_fast_hot, after the output stage alone and the VGA step
+alone.
+
 ## Envelope loop
 
 **Comparator four times too slow.** The first comparator (PMOS pair into diode loads, a current
