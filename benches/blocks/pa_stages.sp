@@ -11,7 +11,7 @@ bsrc src 0 v = 2*sqrt(2*50*1e-3*pow(10, v(envelope)/10))*sin(2*pi*28e9*time)
 rsource src rf_in 50
 rload rf_out 0 50
 .save v(rf_in) v(vga_col) v(pa_base) v(pa_col) v(rf_out) v(pa_bias) v(xpa.mid) v(xpa.top) v(xvga.mid)
-+ i(vprobe_mid) i(vsupply_pa) i(vsupply_vga)
++ i(vprobe_col) i(vprobe_mid) i(vsupply_pa) i(vsupply_vga)
 
 .control
 op
@@ -48,7 +48,8 @@ while n < nw
   let n = n + 1
 end
 
-* pick the window at the envelope peak of -1 dBm tones (+5 dBm) and a small-signal one
+* pick the window at the envelope peak of -1 dBm tones (+5 dBm), and a small-signal one
+* 4 ns into the ramp, where the networks have settled from the start
 let k5 = -1
 let n = 0
 while n < nw
@@ -63,38 +64,10 @@ if k5 lt 0
   echo "pa_stages: the ramp never reached +5 dBm"
   quit 1
 end
-let t_small = 2e-9 + 2*tw
+let t_small = 2e-9 + 11*tw
 let t_peak = 2e-9 + k5*tw
 let p_peak = pout[k5]
 echo "peak_window_pout_dbm = $&p_peak"
-
-* phasor of each node in both windows
-foreach node rf_in vga_col pa_base pa_col rf_out
-  let sc = v($node)*cos(w0*time)
-  let ss = v($node)*sin(w0*time)
-  let tb = t_small + tw
-  meas tran c0 integ sc from=$&t_small to=$&tb
-  meas tran s0 integ ss from=$&t_small to=$&tb
-  let tb = t_peak + tw
-  meas tran c1 integ sc from=$&t_peak to=$&tb
-  meas tran s1 integ ss from=$&t_peak to=$&tb
-  let small_$node = c0 - j(s0)
-  let peak_$node = c1 - j(s1)
-  let swing = 2*mag(peak_$node)/tw
-  echo "peak_swing_v_$node = $&swing"
-end
-
-* compression and phase of each stage at the peak against small signal
-let g_vga = (peak_vga_col/peak_rf_in)/(small_vga_col/small_rf_in)
-let g_mid = (peak_pa_base/peak_vga_col)/(small_pa_base/small_vga_col)
-let g_pa = (peak_pa_col/peak_pa_base)/(small_pa_col/small_pa_base)
-let g_all = (peak_rf_out/peak_rf_in)/(small_rf_out/small_rf_in)
-foreach stage vga mid pa all
-  let am = db(g_$stage)
-  let pm = cph(g_$stage)*180/pi
-  echo "am_am_db_$stage = $&am"
-  echo "am_pm_deg_$stage = $&pm"
-end
 
 * DC shifts and least device voltages at the peak
 let tb_small = t_small + tw
@@ -111,5 +84,61 @@ foreach quantity vce_top vce_bot vce_vga
 end
 meas tran most max vbc_top from=$&t_peak to=$&tb_peak
 echo "peak_most_vbc_top = $&most"
+
+* phasor of each node in both windows, on a uniform grid with a Hann taper
+* The taper keeps each node's DC level out of the phasor. linearize starts a new plot, so the
+* window starts cross into it as variables.
+let i_small = floor(t_small/0.5p)
+let i_peak = floor(t_peak/0.5p)
+set i_small = "$&i_small"
+set i_peak = "$&i_peak"
+linearize v(rf_in) v(pa_base) v(pa_col) v(rf_out) vprobe_col#branch
+let w0 = 2*pi*28e9
+let span = floor(10/28e9/0.5p)
+let i_small_end = $i_small + span
+let i_peak_end = $i_peak + span
+let hann = 1 - cos(2*pi*time[0,$&span]/(span*0.5p))
+let t0 = time[$i_small,$&i_small_end]
+let t1 = time[$i_peak,$&i_peak_end]
+let x0 = v(rf_in)[$i_small,$&i_small_end]
+let x1 = v(rf_in)[$i_peak,$&i_peak_end]
+let small_rf_in = mean(x0*hann*cos(w0*t0)) - j(mean(x0*hann*sin(w0*t0)))
+let peak_rf_in = mean(x1*hann*cos(w0*t1)) - j(mean(x1*hann*sin(w0*t1)))
+let x0 = vprobe_col#branch[$i_small,$&i_small_end]
+let x1 = vprobe_col#branch[$i_peak,$&i_peak_end]
+let small_i_col = mean(x0*hann*cos(w0*t0)) - j(mean(x0*hann*sin(w0*t0)))
+let peak_i_col = mean(x1*hann*cos(w0*t1)) - j(mean(x1*hann*sin(w0*t1)))
+let x0 = v(pa_base)[$i_small,$&i_small_end]
+let x1 = v(pa_base)[$i_peak,$&i_peak_end]
+let small_pa_base = mean(x0*hann*cos(w0*t0)) - j(mean(x0*hann*sin(w0*t0)))
+let peak_pa_base = mean(x1*hann*cos(w0*t1)) - j(mean(x1*hann*sin(w0*t1)))
+let x0 = v(pa_col)[$i_small,$&i_small_end]
+let x1 = v(pa_col)[$i_peak,$&i_peak_end]
+let small_pa_col = mean(x0*hann*cos(w0*t0)) - j(mean(x0*hann*sin(w0*t0)))
+let peak_pa_col = mean(x1*hann*cos(w0*t1)) - j(mean(x1*hann*sin(w0*t1)))
+let x0 = v(rf_out)[$i_small,$&i_small_end]
+let x1 = v(rf_out)[$i_peak,$&i_peak_end]
+let small_rf_out = mean(x0*hann*cos(w0*t0)) - j(mean(x0*hann*sin(w0*t0)))
+let peak_rf_out = mean(x1*hann*cos(w0*t1)) - j(mean(x1*hann*sin(w0*t1)))
+let swing = 2*mag(peak_pa_col)
+echo "peak_swing_pa_col_v = $&swing"
+let swing = 2*mag(peak_pa_base)
+echo "peak_swing_pa_base_v = $&swing"
+let swing = 2*mag(peak_i_col)*1e3
+echo "peak_swing_vga_col_ma = $&swing"
+
+* compression and phase of each stage at the peak against small signal
+* The VGA is judged as a transconductor into match_mid, since its collector voltage depends on the load.
+let g_vga = (peak_i_col/peak_rf_in)/(small_i_col/small_rf_in)
+let g_mid = (peak_pa_base/peak_i_col)/(small_pa_base/small_i_col)
+let g_pa = (peak_pa_col/peak_pa_base)/(small_pa_col/small_pa_base)
+let g_all = (peak_rf_out/peak_rf_in)/(small_rf_out/small_rf_in)
+foreach stage vga mid pa all
+  let am = db(g_$stage)
+  let pm = cph(g_$stage)*180/pi
+  echo "am_am_db_$stage = $&am"
+  echo "am_pm_deg_$stage = $&pm"
+end
+
 .endc
 .end

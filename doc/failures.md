@@ -102,20 +102,23 @@ but -30.3 and -29.6 dBc at slow_cold and slow_hot (make imd3-corners), and 12% m
 had moved slow_hot by only 0.2 dB. The RF chain was probed alone, with its references from the bias
 cell and default bias, on a slow single-tone ramp (benches/blocks/pa_stages.sp). Each node was
 demodulated over ten-cycle windows, and each stage's gain compared between a small-signal window
-and the window at +5 dBm of output, the envelope peak of two -1 dBm tones:
+and the window at +5 dBm of output, the envelope peak of two -1 dBm tones. The VGA is taken as a
+transconductor, from rf_in to its collector current:
 
-| Corner | Stack (mA) | VGA (mA) | VGA compression (dB) | Output stage compression (dB) / AM-PM (deg) | Chain (dB) | Least top Vce (V) | pa_bias shift (mV) |
+| Corner | Stack DC (mA) | VGA DC (mA) | VGA compression (dB) | Output stage compression (dB) / AM-PM (deg) | Chain (dB) | Least top Vce (V) | pa_bias shift (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 16.4 | 3.9 | 0.08 | 0.32 / -1.6 | 0.36 | 0.23 | -0.6 |
-| slow_cold | 10.6 | 2.9 | 0.28 | 0.64 / -2.7 | 0.85 | 0.28 | -1.0 |
-| slow_hot | 16.4 | 4.0 | 0.38 | 0.65 / -3.1 | 0.97 | 0.24 | -1.7 |
-| fast_hot | 25.5 | 5.3 | 0.02 | 0.34 / -3.7 | 0.48 | 0.20 | -0.4 |
+| tt | 16.4 | 3.9 | 0.14 | 0.32 / -1.6 | 0.36 | 0.23 | -0.6 |
+| slow_cold | 10.6 | 2.9 | 0.44 | 0.64 / -2.7 | 0.85 | 0.28 | -1.0 |
+| slow_hot | 16.4 | 4.0 | 0.43 | 0.65 / -3.1 | 0.97 | 0.24 | -1.7 |
+| fast_hot | 25.5 | 5.3 | 0.03 | 0.34 / -3.7 | 0.48 | 0.20 | -0.4 |
 
-The mirror node pa_bias moved by under 2 mV and the stack's base current by 3 to 7 uA (beta 280 to
-720), so the bias node is not the cause. Three further probes on the same ramp split the rest.
-Lifting only the collector feed by 0.1 V cut the output stage's compression at slow_hot from 0.65
+At every corner the collector swung 0.62 to 0.63 V at the peak, and the top device's Vbe there was
+0.81, 0.82, 0.75 and 0.78 V. The VGA's collector current peaked at 3.4, 4.5, 5.2 and 2.7 mA. The
+mirror node pa_bias moved by under 2 mV and the stack's base current by 3 to 7 uA (beta 280 to
+720), so the bias node is not the cause. Four further probes on the same ramp split the rest.
+Lifting only the collector feed by 0.1 V (vsupply_out in the chain include) cut the output stage's compression at slow_hot from 0.65
 to 0.52 dB, while lifting the whole stage supply by 0.1 V (bottom headroom) left it at 0.64 dB. At
-slow_cold, 0.2 mA more reference (stack 18.8 mA) cut it from 0.64 to 0.31 dB, while the collector
+slow_cold, 0.2 mA more reference from a current source into iref_pa (stack 18.8 mA) cut it from 0.64 to 0.31 dB, while the collector
 lift gave only 0.59 dB. Each corner thus compresses for its own reason, all in or around the
 output stage:
 
@@ -158,6 +161,24 @@ from 38.2 to 42.3 mW (power bench). Every corner now compresses less, but the sp
 IMD3 is still about 7 dB, now between tt and fast_hot on one side and slow_hot on the other. Scaled
 from the corner scan of the envelope model by the frozen IM3 amplitude, the step that each corner
 needs is now about 0.44 dB at tt and fast_hot, 0.72 dB at slow_cold and 0.96 dB at slow_hot.
+
+The other benches on the same netlist, at the four corners unless named (`signoff sim
+signoff/kalvar.toml BENCH --samples 0`): op1db 8.03, 7.54, 6.72 and 7.93 dBm (7.20, 6.25, 5.65 and
+6.66 before), wake 8.85, 13.9, 11.9 and 6.17 ns, start-up at most 10.5 ns, every domain row met
+(HBT Vce at most 1.55 V static), ipd 5.49 uA at fast_hot, trip -0.058 dBm and hysteresis 1.06 dB
+at tt, no burst errors at tt, slow_cold and slow_hot, and the VGA's own step 0.462 to 0.514 dB
+(`signoff run signoff/vga.toml`). The model bench
+at tt gives a frozen IMD3 of -39.06 dBc against -39.10 on transistors, but an improvement of
+11.4 dB against 9.25 dB. At tt the p1db deck's ramp now ends 0.03 dB short of the 3 dB of
+overdrive that its post needs, so the run reports op1db and then fails. A copy of the deck whose
+ramp runs 4 ns and 2 dB further, at the same 0.5 dB/ns, gives the same op1db and its overdrive
+figures. The top device's peak Vce at P1dB is now 1.65 to 1.70 V at tt, slow_cold and fast_hot
+(1.52 V at slow_hot), above the kit's vce_max of 1.6 V, because P1dB is 0.8 to 1.3 dB higher and
+the top base sits 50 mV lower. At the envelope peak of -1 dBm tones it stays near 1.5 V.
+On the stage probe at slow_hot the chain now compresses by 0.69 dB with -2.6 degrees at the
+envelope peak (0.97 dB and -2.7 degrees before), the VGA by 0.24 dB (0.43) and the output stage by
+0.53 dB with -3.0 degrees (0.65 dB, -3.1 degrees). What is left at slow_hot is the output stage's
+knee with 1.45 V of vcc, shared between the top and bottom devices, and its AM-PM at 85 C.
 
 ## Envelope loop
 
