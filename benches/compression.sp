@@ -18,7 +18,7 @@ foreach adaptive 1 0
     alterparam adapt_level = $adaptive
     reset
     save v(src) v(rf_out) i(vcc) i(vdd) v(xdut.bias_hi)
-    tran 1p 32n 0 1p
+    tran 1p 36n 0 1p
     wrdata compression_{$adaptive}.txt v(src) v(rf_out) i(vcc) i(vdd) v(xdut.bias_hi)
 end
 .endc

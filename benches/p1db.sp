@@ -18,7 +18,7 @@ alterparam start_dbm = $&start_level
 * ramp with adaptation on
 reset
 save v(src) v(rf_out) i(vcc) i(vdd) v(xdut.bias_hi) v(xdut.vga_col) v(xdut.pa_col) v(xdut.xvga.mid) v(xdut.xpa.mid)
-tran 1p 32n 0 1p
+tran 1p 36n 0 1p
 wrdata p1db_1.txt v(src) v(rf_out) i(vcc) i(vdd) v(xdut.bias_hi) v(xdut.vga_col) v(xdut.pa_col) v(xdut.xvga.mid) v(xdut.xpa.mid)
 .endc
 .end

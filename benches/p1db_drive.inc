@@ -21,9 +21,9 @@ Rclk clk_drive tclk 200
 Cscan scan_out 0 10f
 
 * Available input power, in dB above the level that gives -12 dBm at rf_out at the
-* small-signal gain: flat for 2 ns, up 12 dB at 2 dB/ns, then up 12 dB at 0.5 dB/ns.
+* small-signal gain: flat for 2 ns, up 12 dB at 2 dB/ns, then up 14 dB at 0.5 dB/ns.
 .param start_dbm=-45
-Venv envelope 0 pwl(0 0 2n 0 8n 12 32n 24)
+Venv envelope 0 pwl(0 0 2n 0 8n 12 36n 26)
 Bsrc src 0 v = 2 * sqrt(2 * 50 * 1e-3 * pow(10, (start_dbm + v(envelope)) / 10)) * sin(2 * pi * 28e9 * time)
 Vac src src_ac dc 0 ac 1
 Rsrc src_ac rf_in 50
