@@ -185,7 +185,7 @@ old ones. A run that is added must be paid for by one that is shortened.
 | trip | 20 | 8680 | 5150 | ramp -3 to +2.5 dBm and back, about 210 s a run alone (was 360 at 8acb931) |
 | burst | 4 | 3028 | 3030 | wake, three envelope periods and pd again, about 85 ns |
 | twotone | 4 | 841 (tt only) | 2710 | each mode's level corrected on a 10 ns run from an envelope null, 53 ns of runs in place of 66 |
-| p1db | 4 | 2346 | 1760 | ramp 2 dB/ns to +12 dB, then 0.5 dB/ns to +24 dB, 32 ns in place of 41 |
+| p1db | 4 | 2346 | 2060 | ramp 2 dB/ns to +12 dB, then 0.5 dB/ns to +26 dB, 36 ns in place of 41 |
 | testmode | 4 | 1312 | 1310 | the sequencer's fixed 4.3 us at 50 MHz |
 | wake | 4 | 1781 | 980 | 34 ns after the release in place of 60 |
 | startup | 4 | 774 | 780 | |
@@ -205,10 +205,14 @@ The shortenings, alone at tt on the netlist of 80e43e4:
 
 | Deck | Old | New | CPU time old / new (s) |
 |---|---|---|---|
-| p1db | op1db 7.202 dBm, PAE 12.86%, peak Vce PA top 1.547 / 1.717 V | the same to four digits | 277 / 207 |
+| p1db (ramp to +24 dB in 32 ns) | op1db 7.202 dBm, PAE 12.86%, peak Vce PA top 1.547 / 1.717 V | the same to four digits | 277 / 207 |
 | wake | wake 8.776 ns, end gain error 0.204 dB | 8.776 ns, 0.180 dB | 192 / 92 |
 | trip | trip -0.059 dBm, release -1.118 dBm, hysteresis 1.059 dB | -0.059 dBm, -1.117 dBm, 1.058 dB | 218 / 170 |
 | twotone | frozen -36.4 dBc, adaptive -46.1 dBc, improvement 9.68 dB, loop lag 0.705 ns (CI run of 8acb931) | -36.31 dBc, -45.90 dBc, 9.59 dB, 0.706 ns | 841 in CI / about 400 |
+
+The P1dB ramp was then taken on to +26 dB in 36 ns, because the output stage's corner work raised
+P1dB by about 1 dB and a ramp to +24 dB ended 0.03 dB short of the 3 dB of overdrive that the post
+measures the peak Vce at.
 
 In the new two-tone deck each mode's source level is corrected on a 10 ns run that starts from an
 envelope null, and the frozen correction follows the third-order law of the output stage's
