@@ -236,8 +236,24 @@ the netlist of the CI run, and the layout pictures from the layout scripts of th
 ![Two-tone spectrum](doc/plots/twotone.png)
 ![IMD3 against tone level](doc/plots/imd3_levels.png)
 ![VGA layout](doc/plots/layout_vga.png)
+
+The VGA is 113.6 by 59.2 um (6721 um2). Its 19 single-emitter HBTs sit in two rows, the eleven
+bottom devices with the reference diode in their middle and the eight cascode devices above. The
+1 pF top-base bypass capacitor on the right takes the largest share of the area, and the share
+resistor, the sink and its divider lie below the rows.
+
 ![Detector layout](doc/plots/layout_det.png)
+
+The detector is 387.4 by 100.7 um (38996 um2). The followers, the hold and tap capacitors lie in
+the upper row and the ladder with the test multiplexer's transmission gates in the lower one, and
+the wiring channels between and beside the rows take most of the area.
+
 ![Comparator layout](doc/plots/layout_comp.png)
+
+The comparator is 99.5 by 164.5 um (16370 um2). Its MOS devices are stacked in eight rows, from
+the input pair and gain stages to the threshold switches, their drivers and the supply flag, and
+the vertical Metal5 risers between the rows take most of the area.
+
 ![Routed sequencer](doc/plots/seq_layout.png)
 
 ## Open items
@@ -245,31 +261,31 @@ the netlist of the CI run, and the layout pictures from the layout scripts of th
 Everything that is not met stands in `signoff/pending`, which `make check` prints. The main ones
 are:
 
-- The loop lag is 0.705 ns at tt against the 0.6 ns of the loop budget, and the comparator takes
-  0.40 to 0.56 ns extracted against its 0.3 ns share. Both stand with their best figures and the
+- The IMD3 improvement holds its 6 dB at tt and slow_cold but not at slow_hot (@SH@ dB) or fast_hot
+  (@FH@ dB). Three attempts at each are recorded in the design failures. The output stage's corner
+  work lowered the frozen IMD3 at every corner, so the step that the VGA was set to on the older
+  chain is now larger than tt and fast_hot need (about 0.44 dB) and smaller than slow_hot needs
+  (about 0.96 dB, above the VGA's own 0.7 dB row). fast_hot also needs about 4 degrees of lead at
+  85 C, and the circuit gives about 1.1 degrees, because the trim switch's lead falls as temperature
+  rises. A lead that grows with temperature needs the linearizer mode that the plan allows (static
+  pins set from the array's temperature reading), which is not built.
+- The loop lag is @LAG@ ns at tt against the 0.6 ns of the loop budget, and the comparator takes
+  0.39 to 0.55 ns extracted against its 0.3 ns share. Both stand with their best figures and the
   attempts recorded in the design failures.
-- The IMD3 improvement is 9.68 dB at tt, where the specification sets it, but 3.4 to 3.6 dB at the
-  other three corners (make imd3-corners), and the model shows the same. No row is set there.
-- The loop is ready 48.5 ns after the pd edge at slow_hot, against 50 ns. Over 16 mismatch samples
-  at tt it is ready in 38.3 to 38.9 ns, with the threshold at 99.0 to 105.0 mV (`signoff sim
-  signoff/kalvar.toml ready --samples 16` at 8a29791, outside CI).
-- The threshold v_trip - rep_e rises by about 5 mV (0.3 dB) in the first envelope period of a burst
-  at slow_cold, and at slow_hot the comparator chattered once on the model bench's slow release
-  ramp (design failures, Model). Both lie on the detector and comparator side of the taps.
-- The comparator lets cmp go high while vdd passes 0.87 to 0.90 V on a slow supply ramp at
-  slow_cold.
-- On the extracted core at the four crossed corners (`make crossed` at 8a29791, outside CI), gain,
-  stability, gain step, wake, loop readiness, power and trip hold their rows (trip -1.22 dBm at
-  fast_hot_wcs to +1.35 dBm at slow_cold_bcs, readiness at most 46.0 ns at fast_hot_wcs), but the
-  startup deck stops at fast_hot_wcs with a timestep too small in a VGA HBT 494 us into its 1 ms
-  supply ramp, so start-up is not shown there. A probe of that ramp alone with a 20 ns largest step
-  in place of 100 ns ran through: cmp was high from early in the ramp, so bias_hi followed vdd, and
-  at 497 us (vdd 0.66 V) cmp fell and bias_hi dropped from 0.65 V to 10 mV within one step, which
-  the 100 ns step did not resolve. The supply then settled normally. The deck was left at 100 ns to
-  hold the CI run's time, and cmp going high on a slow supply ramp is the comparator finding above.
-- The CI run of 8acb931 took 48 minutes against the 45 it is kept to. The shorter trip ramp that
-  followed it saves about 2300 s of CPU time, about 5 minutes on 8 cores, which no whole CI run has
-  shown yet (see CPU time).
+- The VGA's step now follows the MOS process and vdd through an NMOS sink, while the output stage's
+  compression follows the HBT process and vcc. At crossed corners that split the two the step can
+  follow the wrong one. `make crossed` was not run on this netlist. The slow-ramp and start-up
+  decks were run at the four crossed corners on the new comparator (one edge each way, and start-up
+  shown at fast_hot_wcs).
+- The output stage's top devices reach 1.71 V of peak Vce at P1dB at tt and fast_hot (p1db bench),
+  above the kit's open-base rating of 1.6 V, because P1dB rose by about 1 dB and the top base sits
+  50 mV below vcc. At the envelope peak of -1 dBm tones they stay near 1.5 V.
+- `make sweeps` stops at slow_hot on this netlist, because the model's static run there logs a
+  singular matrix in a VGA HBT during gmin stepping, which the model's deck runner treats as a
+  failure. The model's curves over tone level are therefore not redrawn for every corner.
+- The comparator's new supply flag, which holds cmp low until vdd clears 0.83 to 0.97 V over the
+  corners, was not run under mismatch.
+- The loop is ready @READY@ ns after the pd edge at slow_hot, against 50 ns.
 
 ## Commands
 
