@@ -4,7 +4,7 @@ Kalvar test path: forced ladder taps at their operating points
 .include @stdcells@
 .include @blocks@
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 
 * tie the comparator to the forced v_det
 Xblocks vcc vdd 0 pd_int pdb_int force_en sel0 sel1 sel2 sel3 v_det v_det cmp seq_blocks
