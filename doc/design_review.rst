@@ -331,8 +331,8 @@ failures and those runs added F2 to F4.
        and the savings named earlier (burst length, trip step) were already taken.
      - high
      - A per-bench CPU budget of about 300 CPU minutes is written before any run is added. The
-       two-tone deck starts at an envelope null and corrects its level once for both modes,
-       the P1dB ramp and the wake run are shorter, and each shortening was checked against the
+       two-tone deck corrects each mode's level on a 10 ns run from an envelope null, the trip
+       and P1dB ramps and the wake run are shorter, and each shortening was checked against the
        longer run at tt.
      - CI wall time and the CPU table in the README
    * - F5
