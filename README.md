@@ -48,87 +48,91 @@ Magic's finger-by-finger netlist, which `signoff/comp.toml` keeps judging (see t
 
 ## Results
 
-Every figure below comes from the CI run of commit 8acb931 (`.ci/run` on a clean clone with an
-empty HOME and CI=true, which ended with exit 0 in 48 minutes on 8 cores), except where a row
-names another run. The core is simulated from its extracted layout (the detector and comparator
-through `make pex`), every other block from its schematic with estimated wire loads and junction
-areas, and the sequencer from its RTL in Verilator through d_cosim. The model rows come from the
-Verilog-A model, fitted in the same run from block runs at tt. Rows marked project are the
-project's own, from the design reviews.
+Every figure below comes from the CI run of commit 7fad244 (`.ci/run` on a clean clone with an
+empty HOME and CI=true, on 8 cores), except where a row names another run. The core is simulated
+from its extracted layout (the detector and comparator through `make pex`), every other block from
+its schematic with estimated wire loads and junction areas, and the sequencer from its RTL in
+Verilator through d_cosim. The model rows come from the Verilog-A model, fitted in the same run
+from block runs at tt. Rows marked project are the project's own, from the design reviews.
 
 | Row | Bench and figure | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| gain | sparam.gain_db, default bias | at least 9 dB | 27.4 | 23.8 | 21.6 | 30.5 |
-| stability_k | sparam.k_min, both states, -20 and 85 C | at least 1 | 19.9 | 48.8 | 48.8 | 8.66 |
+| gain | sparam.gain_db, default bias | at least 9 dB | 29.7 | 26.4 | 23.9 | 32.6 |
+| stability_k | sparam.k_min, both states, -20 and 85 C | at least 1 | 12.0 | 29.4 | 29.4 | 4.53 |
 | stability_b1 | sparam.b1_min, both states, -20 and 85 C | at least 0 | 0.00442 | 0.00514 | 0.00514 | 0.00373 |
-| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 7.20 | 6.25 | 5.65 | 6.66 |
-| pae | p1db.pae_pct (stretch, tt) | at least 10% | 12.9 |  |  |  |
-| imd3_improvement | twotone.imd3_improvement_db (tt) | at least 6 dB | 9.68 |  |  |  |
+| op1db | p1db.op1db_dbm, adaptation on | at least 5 dBm | 8.15 | 7.52 | 6.94 | 8.02 |
+| pae | p1db.pae_pct (stretch, tt) | at least 10% | 14.8 |  |  |  |
+| imd3_improvement | twotone.imd3_improvement_db (tt) | at least 6 dB | 7.08 |  |  |  |
 | function_typical | twotone.follow_errors (tt) | 0 | 0 |  |  |  |
 | function | burst.errors | 0 | 0 | 0 | 0 | 0 |
 | function_test | testmode.errors | 0 | 0 | 0 | 0 | 0 |
-| wake | wake.wake_ns | at most 50 ns | 8.78 | 13.6 | 11.9 | 6.17 |
-| trip | trip.trip_dbm | -2 to +2 dBm | -0.060 | 0.428 | -0.255 | -0.354 |
-| trip_mismatch | trip.trip_dbm, 16 samples at tt | -2 to +2 dBm | -0.607 to 0.555 |  |  |  |
-| pq | power.pq_mw (tt) | at most 55 mW | 38.2 |  |  |  |
-| ipd | power.ipd_ua, tclk at 50 MHz (fast_hot) | at most 20 uA |  |  |  | 5.49 |
-| startup | startup.settle_ns | at most 1000 ns | 1.76 | 10.1 | 10.5 | 0.132 |
+| wake | wake.wake_ns | at most 50 ns | 8.85 | 13.7 | 11.9 | 6.24 |
+| trip | trip.trip_dbm | -2 to +2 dBm | -0.004 | 0.427 | -0.168 | -0.234 |
+| trip_mismatch | trip.trip_dbm, 16 samples at tt | -2 to +2 dBm | -0.406 to 0.240 |  |  |  |
+| pq | power.pq_mw (tt) | at most 55 mW | 42.1 |  |  |  |
+| ipd | power.ipd_ua, tclk at 50 MHz (fast_hot) | at most 20 uA |  |  |  | 5.55 |
+| startup | startup.settle_ns | at most 1000 ns | 1.65 | 10.6 | 10.6 | 0.153 |
 | seq_bench | seqsim.failures (21 cases and the reset test) | 0 | 0 |  |  |  |
 | seq_cosim | seqcosim.failures | 0 | 0 |  |  |  |
 | seq_setup | seqflow.setup_slack_ns, slow and fast corners, 5% derate | at least 0 ns | 8.72 |  |  |  |
 | seq_hold | seqflow.hold_slack_ns, slow and fast corners, 5% derate | at least 0 ns | 0.117 |  |  |  |
 | seq_route | seqflow.violations | 0 | 0 |  |  |  |
-| model_imd3_improvement | model.imd3_improvement_db (stretch, tt) | at least 6 dB | 9.64 |  |  |  |
-| model_imd3_best | model.imd3_improvement_best_db (stretch, tt) | at least 10 dB | 10.3 |  |  |  |
-| model_agreement_db | goal, model against twotone at tt | at most 2 dB | 0.036 |  |  |  |
-| hysteresis | trip.hysteresis_db (project) | at least 0.5 dB | 1.07 | 1.58 | 1.37 | 0.965 |
-| hysteresis_mismatch | trip.hysteresis_db, 16 samples at tt (project) | at least 0.5 dB | 1.00 to 1.12 |  |  |  |
-| wake_end_gain | wake.gain_end_error_db (project) | at most 1 dB | 0.204 | 0.261 | 0.238 | 0.135 |
-| loop_ready | ready.ready_ns (project) | at most 50 ns | 38.6 | 37.4 | 48.5 | 35.6 |
-| loop_lag | twotone.loop_lag_ns (project, tt) | at most 0.6 ns | **0.705** |  |  |  |
-| imd3_margin | twotone.imd3_improvement_db (project stretch, tt) | at least 7.5 dB | 9.68 |  |  |  |
-| gain_step | sparam.gain_step_db (project) | 0.346 to 0.879 dB | 0.473 | 0.515 | 0.512 | 0.456 |
-| model_gain_step | model.gain_step_db (project, tt) | 0.346 to 0.879 dB | 0.478 |  |  |  |
-| gain_mismatch | sparam.gain_db, 16 samples at tt (project) | at least 9 dB | 25.6 to 28.0 |  |  |  |
-| gain_step_spread | sigma of sparam.gain_step_db, 16 samples (project stretch) | at most 0.05 dB | 0.0114 |  |  |  |
-| phase_step_spread | sigma of sparam.phase_step_deg, 16 samples (project stretch) | at most 0.3 deg | 0.0767 |  |  |  |
+| model_imd3_improvement | model.imd3_improvement_db (stretch, tt) | at least 6 dB | 6.73 |  |  |  |
+| model_imd3_best | model.imd3_improvement_best_db (stretch, tt) | at least 10 dB | 11.5 |  |  |  |
+| model_agreement_db | goal, model against twotone at tt | at most 2 dB | 0.349 |  |  |  |
+| imd3_slow_cold, imd3_slow_hot, imd3_fast_hot | twotone.imd3_improvement_db, one corner each (project) | at least 6 dB |  | 8.70 | **5.52** | **3.58** |
+| function_corners | twotone.follow_errors (project) | 0 | 0 | 0 | 0 | 0 |
+| slowramp_rise, slowramp_fall | slowramp.rise_edges, slowramp.fall_edges (project) | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| hysteresis | trip.hysteresis_db (project) | at least 0.5 dB | 1.14 | 1.61 | 1.46 | 1.10 |
+| hysteresis_mismatch | trip.hysteresis_db, 16 samples at tt (project) | at least 0.5 dB | 1.09 to 1.21 |  |  |  |
+| wake_end_gain | wake.gain_end_error_db (project) | at most 1 dB | 0.148 | 0.203 | 0.203 | 0.083 |
+| loop_ready | ready.ready_ns (project) | at most 50 ns | 38.7 | 37.4 | 48.6 | 35.6 |
+| loop_lag | twotone.loop_lag_ns (project, tt) | at most 0.6 ns | **0.684** |  |  |  |
+| imd3_margin | twotone.imd3_improvement_db (project stretch, tt) | at least 7.5 dB | *7.08* |  |  |  |
+| gain_step | sparam.gain_step_db (project) | 0.346 to 0.879 dB | 0.586 | 0.654 | 0.671 | 0.557 |
+| model_gain_step | model.gain_step_db (project, tt) | 0.346 to 0.879 dB | 0.592 |  |  |  |
+| gain_mismatch | sparam.gain_db, 16 samples at tt (project) | at least 9 dB | 29.1 to 30.9 |  |  |  |
+| gain_step_spread | sigma of sparam.gain_step_db, 16 samples (project stretch) | at most 0.05 dB | 0.0186 |  |  |  |
+| phase_step_spread | sigma of sparam.phase_step_deg, 16 samples (project stretch) | at most 0.3 deg | 0.0845 |  |  |  |
 | startup_slow_ramp | startup.settle_slow_ramp_ns (project) | at most 1000 ns | 0 | 0 | 0 | 0 |
-| bias_core_margin | bias_loop.phase_margin_deg (project) | at least 45 deg | 86.7 | 86.9 | 87.2 | 85.7 |
+| bias_core_margin | bias_loop.phase_margin_deg (project) | at least 45 deg | 86.7 | 87.0 | 87.2 | 85.7 |
 | bias_ladder_margin | bias_loop.vbe_phase_margin_deg (project) | at least 45 deg | 64.9 | 75.7 | 70.1 | 54.6 |
 | domain_mos | domain.mos_above_vdd_mv (project) | at most 0 mV | 0 | 0 | 0 | 0 |
 | domain_vce | domain.hbt_vce_max_v (project) | at most 1.6 V | 1.5 | 1.45 | 1.45 | 1.55 |
 | domain_vcb | domain.hbt_vcb_max_v (project) | at most 5.1 V | 1.5 | 1.45 | 1.45 | 1.55 |
 
-The bold figure misses its limit and stands in `signoff/pending`. The four planted faults were
-all caught in that run: the pd polarity swap in the glue (ipd), the sequencer's hysteresis test
-one tap short (seq_bench), and the VGA's trim capacitor drawn at twice its side, which fails both
-gain_step and model_gain_step. The comparator's gate swap in its layout is caught by LVS in
-`signoff/comp.toml`.
+The bold figures miss their limits and stand in `signoff/pending`. The stretch row imd3_margin
+(italic) is missed too and gates nothing. The four planted faults were all caught in that run: the
+pd polarity swap in the glue (ipd), the sequencer's hysteresis test one tap short (seq_bench), and
+the VGA's trim capacitor drawn at twice its side, which fails both gain_step and model_gain_step.
+The comparator's gate swap in its layout is caught by LVS in `signoff/comp.toml`.
 
 The drawn blocks, from their own configurations in the same run (the VGA and the comparator on
-Magic's netlists, the detector on its reduced netlist):
+Magic's netlists, the detector on its reduced netlist). The wiring is the sum of the extracted
+capacitors of each block's netlist.
 
 | Block | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Area | Wiring |
 |---|---|---|---|---|---|---|---|---|
-| vga | step.gain_step_db | 0.3 to 0.7 dB | 0.476 | 0.514 | 0.511 | 0.463 | 6115 um2 | 70 fF |
-| det | law.det_0dbm_mv | 80 to 120 mV | 101.7 | 105.7 | 95.4 | 96.6 | 38996 um2 | 1786 fF |
-| comp | delay.delay_ns | at most 0.3 ns | **0.42** | **0.56** | **0.56** | **0.40** | 13997 um2 | 974 fF |
+| vga | step.gain_step_db | 0.3 to 0.7 dB | 0.590 | 0.653 | 0.670 | 0.564 | 6721 um2 | 80 fF |
+| det | law.det_0dbm_mv | 80 to 120 mV | 101.7 | 105.7 | 95.4 | 96.6 | 38996 um2 | 1721 fF |
+| comp | delay.delay_ns | at most 0.3 ns | **0.41** | **0.55** | **0.55** | **0.39** | 16370 um2 | 1093 fF |
 
 Other figures at tt, from the same run unless named:
 
 | Figure | Value | Bench |
 |---|---|---|
-| S21 at 28 GHz, maximum bias / gain step / phase step | 27.86 dB / 0.473 dB / 1.59 degrees (lead) | sparam |
-| S11 / S22 at 28 GHz, default bias | -23.9 dB / -4.0 dB | sparam |
-| Output P1dB, adaptive / frozen bias (make compression at 253583d) | 7.20 / 6.49 dBm | compression |
-| Peak Vce at P1dB / 3 dB beyond, PA top, fast_hot | 1.49 / 1.70 V (the kit's vce_max is 1.6 V) | p1db |
-| IMD3, frozen / adaptive, worse sideband | -36.4 / -46.1 dBc | twotone |
-| IMD3 improvement at tt, slow_cold, slow_hot, fast_hot (make imd3-corners at 253583d) | 9.68 / 3.47 / 3.60 / 3.43 dB | twotone |
-| IMD3 improvement at -4 / +1 dBm tones, transistors (make imd3-levels at 253583d) / model (make sweeps at 6e073a5) | -7.24 / 1.71 dB, -10.24 / 1.99 dB | twotone_level, model |
-| Release / hysteresis | -1.13 dBm / 1.07 dB | trip |
+| S21 at 28 GHz, maximum bias / gain step / phase step | 30.26 dB / 0.586 dB / 1.58 degrees (lead) | sparam |
+| S11 / S22 at 28 GHz, default bias | -24.9 dB / -3.9 dB | sparam |
+| Output P1dB, adaptive / frozen bias (make compression at 7fad244) | @COMPA@ / @COMPF@ dBm | compression |
+| Peak Vce at P1dB / 3 dB beyond, PA top, fast_hot | 1.71 / 1.96 V (the kit's vce_max is 1.6 V) | p1db |
+| IMD3, frozen / adaptive, worse sideband | -38.9 / -46.0 dBc | twotone |
+| IMD3 frozen / adaptive at slow_cold, slow_hot, fast_hot | -33.1 / -41.8, -31.7 / -37.3, -38.8 / -42.4 dBc | twotone |
+| Loop lag at slow_cold, slow_hot, fast_hot | 1.08, 0.98, 0.49 ns | twotone |
+| IMD3 improvement at -4 / +1 dBm tones, transistors (make imd3-levels at 7fad244) | @L4@ / @L1@ dB | twotone_level |
+| Release / hysteresis | -1.14 dBm / 1.14 dB | trip |
 | Test mode word, tt | 1 1 1000 1 0101 1 1 (trip tap 8, release tap 5, pass) | testmode |
-| Model fit: comparator delay rise / fall, mirror lag rise / fall | 0.430 / 0.402 ns, 0.209 / 0.175 ns | model |
-| Power-down current at fast_hot with tclk at 50 MHz | 5.49 uA | power |
+| Model fit: comparator delay rise / fall, mirror lag rise / fall | 0.404 / 0.370 ns, 0.199 / 0.174 ns | model |
+| Power-down current at fast_hot with tclk at 50 MHz | 5.55 uA | power |
 
 The trip, wake and burst decks take a largest step of 2 ps, checked against 1 ps at tt on the first
 circuit. The test-mode deck runs at the default reltol of 1e-3, which holds its taps to about

@@ -5,12 +5,13 @@ radio, delivered as a hard macro on IHP SG13G2. A variable-gain cascode drives a
 output stage between 50 ohm ports. A detector senses the output envelope, and one comparator with
 hysteresis switches the first stage's bias from its default to its maximum current when the output
 rises above 0 dBm. The first stage then gains about half a decibel while the output stage
-compresses, so the third-order intermodulation of the cascade falls, by 9.7 dB for tones of
--1 dBm at the typical corner and by 3.4 to 3.6 dB at the slow and fast corners. The bias follows a 100 MHz envelope. The macro powers down between bursts, wakes
-within 15 ns, and checks its own loop in a test mode that needs no RF source.
+compresses, so the third-order intermodulation of the cascade falls. For tones of -1 dBm it falls
+by 7.1 dB at the typical corner, 8.7 dB at slow_cold, 5.5 dB at slow_hot and 3.6 dB at fast_hot.
+The bias follows a 100 MHz envelope. The macro powers down between bursts, wakes within 14 ns,
+and checks its own loop in a test mode that needs no RF source.
 
 Every figure here names the run that made it and the netlist it was simulated on. Unless a table
-says otherwise, the figures come from the CI run of commit 8acb931 (`.ci/run` on a clean clone), with
+says otherwise, the figures come from the CI run of commit 7fad244 (`.ci/run` on a clean clone), with
 the VGA, detector and comparator simulated from their extracted layouts and every other block from
 its schematic with estimated wire loads. Figures marked model come from the Verilog-A envelope
 model, fitted at the same corner from block runs on the transistors.
@@ -54,7 +55,7 @@ characterised beyond them, and no input power limit has been simulated.
 
 | Parameter | Limit | Held where |
 |---|---|---|
-| HBT collector-emitter voltage, open base (npn13G2 vce_max) | 1.6 V | every HBT at the operating point and in power-down (domain bench); the output stage's top devices exceed it 3 dB beyond P1dB, see below |
+| HBT collector-emitter voltage, open base (npn13G2 vce_max) | 1.6 V | every HBT at the operating point and in power-down (domain bench); the output stage's top devices exceed it at P1dB and beyond, see below |
 | HBT reverse collector-base voltage (npn13G2 vbc_max) | 5.1 V | every HBT (domain bench) |
 | MOS terminal above vdd | 0 mV | every MOS device (domain bench) |
 
@@ -107,33 +108,36 @@ The table below comes from the CI run named above. The gain, S-parameters and st
 small-signal runs in both bias states; the P1dB and PAE come from a 28 GHz input ramp with
 adaptation on; the trip and release come from a slow 28 GHz ramp up and down through 0 dBm; the
 wake and loop readiness from a pd release with RF present; the power from a 1 us transient without
-RF. The IMD3 improvement row of the specification is set at tt, so CI runs the two-tone bench at
-tt alone.
+RF. The two-tone bench runs at every corner, with the level of each mode's tones set to -1 dBm.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Gain at 28 GHz, default bias (dB) | 27.4 | 23.8 | 21.6 | 30.5 |
-| Gain step to maximum bias (dB) | 0.47 | 0.52 | 0.51 | 0.46 |
-| S11, default bias (dB) | -23.9 | -19.4 | -15.8 | -22.3 |
-| S22, default bias (dB) | -4.0 | -3.6 | -3.5 | -4.5 |
-| Least Rollett k, 0.1 to 110 GHz | 27.59 | 48.80 | 84.74 | 17.14 |
-| Output P1dB, adaptive bias (dBm) | 7.20 | 6.25 | 5.65 | 6.66 |
-| PAE at P1dB (%) | 12.9 | 13.8 | 9.2 | 7.5 |
-| IMD3 improvement at -1 dBm tones (dB) | 9.68 |  |  |  |
-| Trip, output power (dBm) | -0.06 | +0.43 | -0.25 | -0.35 |
-| Release, output power (dBm) | -1.13 | -1.15 | -1.63 | -1.32 |
-| Hysteresis (dB) | 1.07 | 1.58 | 1.37 | 0.97 |
-| Wake to gain within 1 dB (ns) | 8.8 | 13.6 | 11.9 | 6.2 |
-| Loop ready after the pd edge (ns) | 38.6 | 37.4 | 48.5 | 35.6 |
-| Quiescent power (mW) | 38.2 |  |  | 59.3 |
-| Power-down current, tclk running (uA) | 0.82 |  |  | 5.49 |
-| Test mode trip tap | 8 | 7 | 7 | 8 |
+| Gain at 28 GHz, default bias (dB) | 29.7 | 26.4 | 23.9 | 32.6 |
+| Gain step to maximum bias (dB) | 0.59 | 0.65 | 0.67 | 0.56 |
+| Phase step to maximum bias (deg) | +1.58 | +1.91 | +1.29 | +1.09 |
+| S11, default bias (dB) | -24.9 | -19.7 | -16.1 | -22.7 |
+| S22, default bias (dB) | -3.9 | -3.5 | -3.5 | -4.2 |
+| Least Rollett k, 0.1 to 110 GHz | 16.92 | 29.45 | 53.87 | 11.69 |
+| Output P1dB, adaptive bias (dBm) | 8.15 | 7.52 | 6.94 | 8.02 |
+| PAE at P1dB (%) | 14.8 | 16.7 | 12.2 | 9.7 |
+| IMD3 at -1 dBm tones, frozen bias (dBc) | -38.9 | -33.0 | -31.7 | -38.8 |
+| IMD3 at -1 dBm tones, adaptive bias (dBc) | -46.0 | -41.8 | -37.3 | -42.4 |
+| IMD3 improvement at -1 dBm tones (dB) | 7.08 | 8.70 | 5.52 | 3.58 |
+| Loop lag, 0 dBm crossing to 90% of the step (ns) | 0.68 | 1.08 | 0.98 | 0.49 |
+| Trip, output power (dBm) | -0.00 | +0.43 | -0.17 | -0.23 |
+| Release, output power (dBm) | -1.14 | -1.19 | -1.62 | -1.34 |
+| Hysteresis (dB) | 1.14 | 1.61 | 1.46 | 1.10 |
+| Wake to gain within 1 dB (ns) | 8.8 | 13.7 | 11.9 | 6.2 |
+| Loop ready after the pd edge (ns) | 38.7 | 37.4 | 48.6 | 35.6 |
+| Quiescent power (mW) | 42.1 |  |  | 62.0 |
+| Power-down current, tclk running (uA) | 0.82 |  |  | 5.55 |
+| Test mode trip tap | 8 | 8 | 7 | 8 |
 | Test mode release tap | 5 | 4 | 4 | 5 |
 | Test mode word errors | 0 | 0 | 0 | 0 |
 
 The table was printed by `python3 -m kalvar_meas.datasheet build/signoff/kalvar/spec` in the CI
-run's folder. Over the 16 mismatch samples of that run at tt, the gain was 25.6 to 28.0 dB, the trip
--0.61 to +0.56 dBm and the hysteresis 1.00 to 1.12 dB.
+run's folder. Over the 16 mismatch samples of that run at tt, the gain was 29.1 to 30.9 dB, the trip
+-0.41 to +0.24 dBm and the hysteresis 1.09 to 1.21 dB.
 
 ### Peak collector-emitter voltage
 
@@ -145,16 +149,19 @@ beyond it.
 
 | HBT | Peak Vce at P1dB (V) | Peak Vce 3 dB beyond (V) |
 |---|---|---|
-| VGA, bottom | 0.79 | 0.80 |
-| VGA, top | 0.75 | 0.76 |
-| PA, bottom | 0.80 | 0.82 |
-| PA, top | 1.49 | 1.70 |
+| VGA, bottom | 0.78 | 0.80 |
+| VGA, top | 0.76 | 0.77 |
+| PA, bottom | 0.72 | 0.75 |
+| PA, top | 1.71 | 1.96 |
 
-The output stage's top devices reach 1.49 V at P1dB, within the 1.6 V open-base rating, and
-1.70 V 3 dB beyond it, above the rating. The design relies on the low base impedance for swings
-beyond the open-base rating, but no breakdown model of the kit was simulated here, so continuous
-operation more than about 1 dB beyond P1dB at fast_hot is outside what this datasheet covers. The detector's followers, the mirrors and the bias cell stay
-at or below the supply (domain bench, at most 1.55 V).
+The output stage's top devices reach 1.71 V at P1dB, above the 1.6 V open-base rating, and 1.96 V
+3 dB beyond it. They reach 1.71 V at tt too, 1.62 V at slow_cold and 1.54 V at slow_hot, because
+the output stage now holds its top base 50 mV below vcc and reaches about 1 dB more output. At the
+envelope peak of two -1 dBm tones they stay near 1.5 V. The design relies on the low base
+impedance for swings beyond the open-base rating, but no breakdown model of the kit was simulated
+here, so continuous operation at or beyond P1dB is outside what this datasheet covers. The
+detector's followers, the mirrors and the bias cell stay at or below the supply (domain bench, at
+most 1.55 V).
 
 ## Adaptive bias and IMD3
 

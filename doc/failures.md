@@ -258,6 +258,17 @@ linearizer mode that "Beyond the specification" allows, which is not built. Thes
 recorded attempts at imd3_slow_hot and imd3_fast_hot, after the output stage alone and the VGA step
 alone.
 
+A probe of the VGA's sink width on its own deck (`signoff sim signoff/vga.toml step --schematic`
+at the four corners, sink at 0.5, 0.8 and 1.2 um) gave steps of 0.559, 0.481 and 0.372 dB at tt,
+0.654, 0.621 and 0.575 dB at slow_hot and 0.537, 0.454 and 0.339 dB at fast_hot, with the lead at
+fast_hot rising from 1.18 to 1.36 and 1.61 degrees. A wider sink would bring tt and fast_hot
+toward the 0.44 dB they now need, but it also takes step from slow_hot, which already has too
+little, and at 0.8 um it would take the step at the crossed corner fast_cold (0.399 dB on the
+whole circuit with 0.5 um) below the gain_step row's 0.346 dB. The sink stays at 0.5 um, so the
+stretch row imd3_margin (7.5 dB at tt) is missed at 7.08 dB. The step has to follow the output
+stage's compression more steeply than the sink's threshold and vdd do, which the next design of
+the step must take up together with the lead.
+
 ## Envelope loop
 
 **Comparator four times too slow.** The first comparator (PMOS pair into diode loads, a current
