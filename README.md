@@ -123,12 +123,12 @@ Other figures at tt, from the same run unless named:
 |---|---|---|
 | S21 at 28 GHz, maximum bias / gain step / phase step | 30.26 dB / 0.586 dB / 1.58 degrees (lead) | sparam |
 | S11 / S22 at 28 GHz, default bias | -24.9 dB / -3.9 dB | sparam |
-| Output P1dB, adaptive / frozen bias (make compression at 7fad244) | @COMPA@ / @COMPF@ dBm | compression |
+| Output P1dB, adaptive / frozen bias (make compression on the netlist of 7fad244) | 8.15 / 7.34 dBm | compression |
 | Peak Vce at P1dB / 3 dB beyond, PA top, fast_hot | 1.71 / 1.96 V (the kit's vce_max is 1.6 V) | p1db |
 | IMD3, frozen / adaptive, worse sideband | -38.9 / -46.0 dBc | twotone |
 | IMD3 frozen / adaptive at slow_cold, slow_hot, fast_hot | -33.1 / -41.8, -31.7 / -37.3, -38.8 / -42.4 dBc | twotone |
 | Loop lag at slow_cold, slow_hot, fast_hot | 1.08, 0.98, 0.49 ns | twotone |
-| IMD3 improvement at -4 / +1 dBm tones, transistors (make imd3-levels at 7fad244) | @L4@ / @L1@ dB | twotone_level |
+| IMD3 improvement at -4 / +1 dBm tones, transistors (make imd3-levels on the netlist of 7fad244) | -12.44 / 2.36 dB | twotone_level |
 | Release / hysteresis | -1.14 dBm / 1.14 dB | trip |
 | Test mode word, tt | 1 1 1000 1 0101 1 1 (trip tap 8, release tap 5, pass) | testmode |
 | Model fit: comparator delay rise / fall, mirror lag rise / fall | 0.404 / 0.370 ns, 0.199 / 0.174 ns | model |
@@ -265,15 +265,15 @@ the vertical Metal5 risers between the rows take most of the area.
 Everything that is not met stands in `signoff/pending`, which `make check` prints. The main ones
 are:
 
-- The IMD3 improvement holds its 6 dB at tt and slow_cold but not at slow_hot (@SH@ dB) or fast_hot
-  (@FH@ dB). Three attempts at each are recorded in the design failures. The output stage's corner
+- The IMD3 improvement holds its 6 dB at tt and slow_cold but not at slow_hot (5.52 dB) or fast_hot
+  (3.58 dB). Three attempts at each are recorded in the design failures. The output stage's corner
   work lowered the frozen IMD3 at every corner, so the step that the VGA was set to on the older
   chain is now larger than tt and fast_hot need (about 0.44 dB) and smaller than slow_hot needs
   (about 0.96 dB, above the VGA's own 0.7 dB row). fast_hot also needs about 4 degrees of lead at
   85 C, and the circuit gives about 1.1 degrees, because the trim switch's lead falls as temperature
   rises. A lead that grows with temperature needs the linearizer mode that the plan allows (static
   pins set from the array's temperature reading), which is not built.
-- The loop lag is @LAG@ ns at tt against the 0.6 ns of the loop budget, and the comparator takes
+- The loop lag is 0.684 ns at tt against the 0.6 ns of the loop budget, and the comparator takes
   0.39 to 0.55 ns extracted against its 0.3 ns share. Both stand with their best figures and the
   attempts recorded in the design failures.
 - The VGA's step now follows the MOS process and vdd through an NMOS sink, while the output stage's
@@ -289,7 +289,7 @@ are:
   failure. The model's curves over tone level are therefore not redrawn for every corner.
 - The comparator's new supply flag, which holds cmp low until vdd clears 0.83 to 0.97 V over the
   corners, was not run under mismatch.
-- The loop is ready @READY@ ns after the pd edge at slow_hot, against 50 ns.
+- The loop is ready 48.6 ns after the pd edge at slow_hot, against 50 ns.
 
 ## Commands
 
