@@ -166,32 +166,50 @@ most 1.55 V).
 ## Adaptive bias and IMD3
 
 With adapt_en high the comparator raises the first stage's bias when the output envelope passes
-0 dBm, and lowers it again below about -1.2 dBm. The gain step between the states is about
-0.47 dB with about 1.6 degrees of phase lead, which cancels part of the output stage's AM-AM and
-AM-PM near compression.
+0 dBm, and lowers it again below -1.1 to -1.6 dBm. The gain step between the states grows on
+a slow die at low vdd, because an NMOS sink on a divider of bias_hi returns less of the step there,
+and it carries a phase lead from the switched input trim capacitor, which cancels part of the
+output stage's AM-AM and AM-PM near compression.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| IMD3 improvement, -1 dBm tones (dB) | 9.68 | 3.47 | 3.60 | 3.43 | `make imd3-corners` at 253583d, extracted core |
-| IMD3 frozen / adaptive, worse sideband (dBc) | -36.4 / -46.1 | -30.3 / -33.8 | -29.6 / -33.2 | -33.8 / -37.2 | same |
-| Loop lag, 0 dBm crossing to 90% of the current step (ns) | 0.71 | 1.12 | 0.99 | 0.50 | same |
-| IMD3 improvement, model (dB) | 9.64 | 3.08 | 3.55 | 3.89 | tt: the CI run; other corners: `make sweeps` at 6e073a5, each fitted at its corner |
-| Best IMD3 improvement over tone level, model (dB) | 10.3 at -1.3 dBm | 3.1 at -1.1 dBm | 6.3 at -2.6 dBm | 4.7 at -1.6 dBm | same |
+| Gain step / phase step to maximum bias (dB / deg) | 0.59 / +1.58 | 0.65 / +1.91 | 0.67 / +1.30 | 0.56 / +1.09 | CI run, sparam |
+| IMD3 frozen / adaptive, worse sideband, -1 dBm tones (dBc) | -38.9 / -46.0 | -33.1 / -41.8 | -31.7 / -37.3 | -38.8 / -42.4 | CI run, twotone, extracted core |
+| IMD3 improvement, -1 dBm tones (dB) | 7.08 | 8.70 | 5.52 | 3.58 | same |
+| Loop lag, 0 dBm crossing to 90% of the current step (ns) | 0.68 | 1.08 | 0.98 | 0.49 | same |
+| IMD3 improvement, model (dB) | 6.73 | 8.50 | 6.62 | 4.36 | tt: the CI run; other corners: `make sweeps` on the netlist of 7fad244, each fitted at its corner |
+| Best step and lead on the model (dB, deg), and its improvement (dB) | 0.4, 1.5: 12.9 | 0.8, 1.5: 9.3 | 1.0, 3.0: 12.2 | 0.4, 3.0: 14.0 | same, corner scan |
 
-The specification sets the improvement at tt, where it is met with about 3.7 dB of margin. At the
-other corners the improvement is 3.4 to 3.6 dB on the transistors, and the model, fitted at each
-corner, agrees within 0.5 dB. `make imd3-corners` reports these three corners as misses of the
-IMD3 row, which the specification does not set there. The model agrees with the transistors at tt
-within 0.04 dB in the CI run (goal model_agreement_db, at most 2 dB).
+The specification sets the improvement at tt, where it is met with 1.1 dB of margin, and the
+project holds it to 6 dB at the other three corners too. slow_cold meets that, slow_hot and
+fast_hot do not. The corner scan of the model shows why: slow_hot needs about 1 dB of step, above
+the 0.7 dB that the VGA's own row allows, and fast_hot needs about 3 degrees of lead where the
+trim capacitor gives about 1. The model agrees with the transistors within 0.35 dB at tt in the CI
+run (goal model_agreement_db, at most 2 dB), and within 1.1 dB at slow_hot and 0.8 dB at fast_hot.
 
-The improvement depends on the tone level. At tt the transistor two-tone bench gives -7.2 dB at
--4 dBm tones, where the envelope's peaks just cross the trip point and the switching itself adds
-distortion, and 1.7 dB at +1 dBm (`make imd3-levels` at 253583d). The model gives -10.2 and 2.0
-dB there; it makes the frozen case 1.9 dB more linear than the transistors at -4 dBm, because its
-chain is fitted from a slow ramp. Its best improvement is 10.3 dB at -1.3 dBm tones.
+The improvement depends on the tone level, because a step switched on only at the envelope's
+peaks adds its own IM3 where the peaks just cross the trip point. At tt the transistor two-tone
+bench gives -12.4 dB at -4 dBm tones and +2.4 dB at +1 dBm (`make imd3-levels` on the netlist of
+7fad244). The model gives -15.2 and +3.7 dB there. Set adapt_en high only where the adaptive IMD3
+lies below the frozen one. From the model's level sweeps (`make sweeps`, the same runs as above),
+that is:
+
+| Corner | Tone level with the adaptive IMD3 below the frozen (dBm) | Largest improvement on the model (dB) |
+|---|---|---|
+| tt | -1.6 to at least +3.0 | 11.5 at -0.5 dBm |
+| slow_cold | -2.4 to at least +3.0 | 8.4 at -1.0 dBm |
+| slow_hot | -2.9 to at least +3.0 | 6.8 at -1.5 dBm |
+| fast_hot | -1.7 to at least +3.0 | 4.9 at -0.5 dBm |
+
+The sweep ends at +3 dBm a tone, so the upper edge is at least that. Below the lower edge the loop
+trips only on the envelope's highest peaks, and the adaptive IMD3 is then worse than the frozen one
+(by 12.4 dB at -4 dBm tones at tt on the transistors). Hold adapt_en low below -1.6 dBm a tone at
+a typical die, and below -1.6 dBm at every corner if the die's corner is not known. The table was printed by `python3 -m
+kalvar_meas.datasheet SPEC_DIR build/model/model_sweeps.csv`.
 
 ![IMD3 against tone level](plots/imd3_levels.png)
 ![Model over the corners](plots/model_levels.png)
+![Model corner scan](plots/model_corner_scan.png)
 ![Model against the gain step](plots/model_gain_step.png)
 
 ## Power and wake
