@@ -230,15 +230,16 @@ and an improvement of 9.06 dB at tt.
 
 The plots in `doc/plots/` are drawn by `make plots` (`kalvar_meas/plots.py`), `make sweeps`
 (`kalvar_meas/model/sweeps.py`), `make seqflow` (`flow/layout_picture.py`) and `make layout-plots`
-(`kalvar_meas/layout_plots.py`). The S-parameter plot comes from `signoff sim` at commit d69fc8e,
-the two-tone and compression plots from `make imd3-corners` and `make compression` at 253583d, the
-IMD3-against-level plot from `make sweeps` at 6e073a5 and `make imd3-levels` at 253583d, all on
-the netlist of the CI run, and the layout pictures from the layout scripts of this commit.
+(`kalvar_meas/layout_plots.py`). The S-parameter, two-tone, compression and IMD3-against-level
+plots and the model's plots (corner scan, levels, gain step, loop lag) come from `signoff sim`,
+`make compression`, `make imd3-levels` and `make sweeps` on the netlist of 7fad244, outside CI,
+and the layout pictures from the layout scripts of this commit.
 
 ![S-parameters](doc/plots/sparameters.png)
 ![Compression](doc/plots/compression.png)
 ![Two-tone spectrum](doc/plots/twotone.png)
 ![IMD3 against tone level](doc/plots/imd3_levels.png)
+![Model corner scan](doc/plots/model_corner_scan.png)
 ![VGA layout](doc/plots/layout_vga.png)
 
 The VGA is 113.6 by 59.2 um (6721 um2). Its 19 single-emitter HBTs sit in two rows, the eleven
@@ -268,10 +269,10 @@ are:
 - The IMD3 improvement holds its 6 dB at tt and slow_cold but not at slow_hot (5.52 dB) or fast_hot
   (3.58 dB). Three attempts at each are recorded in the design failures. The output stage's corner
   work lowered the frozen IMD3 at every corner, so the step that the VGA was set to on the older
-  chain is now larger than tt and fast_hot need (about 0.44 dB) and smaller than slow_hot needs
-  (about 0.96 dB, above the VGA's own 0.7 dB row). fast_hot also needs about 4 degrees of lead at
-  85 C, and the circuit gives about 1.1 degrees, because the trim switch's lead falls as temperature
-  rises. A lead that grows with temperature needs the linearizer mode that the plan allows (static
+  chain is now larger than tt and fast_hot need and smaller than slow_hot's best (1.0 dB on the
+  model's corner scan, above the VGA's own 0.7 dB row). fast_hot also needs about 1.5 degrees of
+  lead at its step to reach 6 dB on the model, and the circuit gives about 1 degree, because the
+  trim switch's lead falls as temperature rises. A lead that grows with temperature needs the linearizer mode that the plan allows (static
   pins set from the array's temperature reading), which is not built.
 - The loop lag is 0.684 ns at tt against the 0.6 ns of the loop budget, and the comparator takes
   0.39 to 0.55 ns extracted against its 0.3 ns share. Both stand with their best figures and the

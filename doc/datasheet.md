@@ -182,9 +182,10 @@ output stage's AM-AM and AM-PM near compression.
 
 The specification sets the improvement at tt, where it is met with 1.1 dB of margin, and the
 project holds it to 6 dB at the other three corners too. slow_cold meets that, slow_hot and
-fast_hot do not. The corner scan of the model shows why: slow_hot needs about 1 dB of step, above
-the 0.7 dB that the VGA's own row allows, and fast_hot needs about 3 degrees of lead where the
-trim capacitor gives about 1. The model agrees with the transistors within 0.35 dB at tt in the CI
+fast_hot do not. On the corner scan of the model, the step and lead delivered at slow_hot lie just
+inside the 6 dB band, but the model reads 1.1 dB above the transistors there, and its best point
+needs 1.0 dB of step, above the 0.7 dB that the VGA's own row allows. At fast_hot the band starts
+near 1.5 degrees of lead at the delivered step, and the trim capacitor gives about 1 degree. The model agrees with the transistors within 0.35 dB at tt in the CI
 run (goal model_agreement_db, at most 2 dB), and within 1.1 dB at slow_hot and 0.8 dB at fast_hot.
 
 The improvement depends on the tone level, because a step switched on only at the envelope's
