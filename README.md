@@ -143,67 +143,67 @@ and the tester procedure.
 
 The wall time of each run in that CI run, one ngspice run a core with eight sharing the machine,
 stands for its CPU time (the model bench runs two block simulations at once, and the sequencer's
-flow two threads). Summed over each bench's runs:
+flow two threads). Each run's time is taken from the files in its run folder, from the deck to
+the last file written. Summed over each bench's runs:
 
 | Bench | Runs | Seconds in all | Longest run (s) |
 |---|---|---|---|
-| trip | 20 | 8680 | 470 |
-| burst | 4 | 3028 | 872 |
-| p1db | 4 | 2346 | 606 |
-| wake | 4 | 1781 | 504 |
-| testmode | 4 | 1312 | 377 |
-| twotone | 1 | 841 | 841 |
-| startup | 4 | 774 | 201 |
-| sparam | 28 | 470 | 66 |
-| model | 1 | 207 | 207 |
-| seqflow | 1 | 162 | 162 |
-| ready | 4 | 160 | 43 |
-| power | 2 | 139 | 71 |
-| bias_loop | 4 | 89 | 26 |
-| seqcosim | 1 | 43 | 43 |
-| domain | 4 | 15 | 5 |
+| trip | 20 | 4631 | 273 |
+| burst | 4 | 2287 | 591 |
+| twotone | 4 | 2037 | 645 |
+| p1db | 4 | 1864 | 500 |
+| testmode | 4 | 1097 | 314 |
+| wake | 4 | 917 | 242 |
+| startup | 4 | 641 | 175 |
+| sparam | 28 | 362 | 43 |
+| slowramp | 4 | 202 | 62 |
+| model | 1 | 170 | 170 |
+| seqflow | 1 | 140 | 140 |
+| ready | 4 | 117 | 35 |
+| power | 2 | 117 | 61 |
+| bias_loop | 4 | 52 | 15 |
+| seqcosim | 1 | 37 | 37 |
+| domain | 4 | 16 | 5 |
 | seqsim | 1 | 0 | 0 |
-| all | 87 | 20049 | |
+| all | 94 | 14687 | |
 
-The `signoff run` of signoff/kalvar.toml took 2600 seconds for its rows and 206 seconds for its
-faults, and the block configurations ran alongside it. The whole CI run took 48 minutes, over the
-45 minutes that it is kept to: the runs are queued in the order of the rows, so the burst runs
-start behind the 20 trip runs, and each 28 GHz run took about a quarter longer than the same run
-alone on the machine (wake at tt: 445 s in CI, 352 s alone). After that run the trip deck's ramp
-was shortened from -5 to +3.5 dBm and back to -4 to +2.5 dBm and back, at the same rates. At the
-four corners (`signoff sim ... trip` with the deck of 8a29791) this moved trip and release by
-at most 0.02 dB and took each run from about 360 to 275 s, about 2300 s of the CI run's CPU time.
-CI was not run again after this change.
+The `signoff run` of signoff/kalvar.toml took 2042 seconds for its rows and 180 seconds for its
+faults, and the block configurations ran alongside it. The whole CI run took 38 minutes (2279 s),
+inside the 45 minutes that it is kept to, for about 245 CPU minutes of bench runs. For about 20
+of those minutes `make sweeps` ran beside it on two cores, outside CI, so some runs read a little
+long. An earlier CI run of the same circuits (commit 8294216, whose seqcosim bench stopped on a
+singular matrix and whose trim fault patch no longer applied) took 34 minutes with the machine to
+itself.
 
 ### CPU budget
 
 The CI run of 80e43e4 took 53 minutes on 8 cores for 355 CPU minutes, so the machine was 84%
 packed, and at that packing 45 minutes allow about 300 CPU minutes. Each bench is held to the
-budget below, in CPU seconds of a CI run. The last column of figures is the CI run of 8acb931,
-the last whose per-bench times were kept. Every shortening was run alone at tt on the old and the
+budget below, in CPU seconds of a CI run. The first column of figures is the CI run of 8acb931,
+the last whose per-bench times were kept before this work, and the last is the CI run of 7fad244. Every shortening was run alone at tt on the old and the
 new deck (`signoff sim ... --corner tt`, same netlist) and the new figures were compared with the
 old ones. A run that is added must be paid for by one that is shortened.
 
-| Bench | Runs | CI of 8acb931 (s) | Budget (s) | What sets it |
-|---|---|---|---|---|
-| trip | 20 | 8680 | 5150 | ramp -3 to +2.5 dBm and back, about 210 s a run alone (was 360 at 8acb931) |
-| burst | 4 | 3028 | 3030 | wake, three envelope periods and pd again, about 85 ns |
-| twotone | 4 | 841 (tt only) | 2710 | each mode's level corrected on a 10 ns run from an envelope null, 53 ns of runs in place of 66 |
-| p1db | 4 | 2346 | 2060 | ramp 2 dB/ns to +12 dB, then 0.5 dB/ns to +26 dB, 36 ns in place of 41 |
-| testmode | 4 | 1312 | 1310 | the sequencer's fixed 4.3 us at 50 MHz |
-| wake | 4 | 1781 | 980 | 34 ns after the release in place of 60 |
-| startup | 4 | 774 | 780 | |
-| sparam | 28 | 470 | 470 | |
-| slowramp | 4 | | 400 | a ramp of v_det at 1 mV/ns, no RF |
-| model | 1 | 207 | 210 | |
-| seqflow | 1 | 162 | 160 | |
-| ready | 4 | 160 | 160 | |
-| power | 2 | 139 | 140 | |
-| bias_loop | 4 | 89 | 90 | |
-| seqcosim | 1 | 43 | 45 | |
-| domain | 4 | 15 | 15 | |
-| faults | | 206 | 210 | four planted faults, each rerunning its row |
-| all | | 20255 | 17620 | about 294 CPU minutes |
+| Bench | Runs | CI of 8acb931 (s) | Budget (s) | CI of 7fad244 (s) | What sets it |
+|---|---|---|---|---|---|
+| trip | 20 | 8680 | 5150 | 4631 | ramp -3 to +2.5 dBm and back, about 210 s a run alone (was 360 at 8acb931) |
+| burst | 4 | 3028 | 3030 | 2287 | wake, three envelope periods and pd again, about 85 ns |
+| twotone | 4 | 841 (tt only) | 2710 | 2037 | each mode's level corrected on a 10 ns run from an envelope null, 53 ns of runs in place of 66 |
+| p1db | 4 | 2346 | 2060 | 1864 | ramp 2 dB/ns to +12 dB, then 0.5 dB/ns to +26 dB, 36 ns in place of 41 |
+| testmode | 4 | 1312 | 1310 | 1097 | the sequencer's fixed 4.3 us at 50 MHz |
+| wake | 4 | 1781 | 980 | 917 | 34 ns after the release in place of 60 |
+| startup | 4 | 774 | 780 | 641 |  |
+| sparam | 28 | 470 | 470 | 362 |  |
+| slowramp | 4 |  | 400 | 202 | a ramp of v_det at 0.5 mV/ns, no RF |
+| model | 1 | 207 | 210 | 170 |  |
+| seqflow | 1 | 162 | 160 | 140 |  |
+| ready | 4 | 160 | 160 | 117 |  |
+| power | 2 | 139 | 140 | 117 |  |
+| bias_loop | 4 | 89 | 90 | 52 |  |
+| seqcosim | 1 | 43 | 45 | 37 |  |
+| domain | 4 | 15 | 15 | 16 |  |
+| faults |  | 206 | 210 | 180 | four planted faults, each rerunning its row |
+| all | | 20255 | 17620 | 14867 | about 294 CPU minutes budgeted, 248 used |
 
 The shortenings, alone at tt on the netlist of 80e43e4:
 
