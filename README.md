@@ -171,7 +171,7 @@ The `signoff run` of signoff/kalvar.toml took 2042 seconds for its rows and 180 
 faults, and the block configurations ran alongside it. The whole CI run took 38 minutes (2279 s),
 inside the 45 minutes that it is kept to, for about 245 CPU minutes of bench runs. For about 20
 of those minutes `make sweeps` ran beside it on two cores, outside CI, so some runs read a little
-long. An earlier CI run of the same circuits (commit 8294216, whose seqcosim bench stopped on a
+long. An earlier CI run of the same circuits (commit 8f28695, whose seqcosim bench stopped on a
 singular matrix and whose trim fault patch no longer applied) took 34 minutes with the machine to
 itself.
 
@@ -272,22 +272,27 @@ are:
   chain is now larger than tt and fast_hot need and smaller than slow_hot's best (1.0 dB on the
   model's corner scan, above the VGA's own 0.7 dB row). fast_hot also needs about 1.5 degrees of
   lead at its step to reach 6 dB on the model, and the circuit gives about 1 degree, because the
-  trim switch's lead falls as temperature rises. A lead that grows with temperature needs the linearizer mode that the plan allows (static
-  pins set from the array's temperature reading), which is not built.
+  trim switch's lead falls as temperature rises. A lead that grows with temperature needs the
+  linearizer mode that the plan allows (static pins set from the array's temperature reading),
+  which is not built, so ss and ff at 27 C were not added to the crossed corners.
 - The loop lag is 0.684 ns at tt against the 0.6 ns of the loop budget, and the comparator takes
   0.39 to 0.55 ns extracted against its 0.3 ns share. Both stand with their best figures and the
   attempts recorded in the design failures.
 - The VGA's step now follows the MOS process and vdd through an NMOS sink, while the output stage's
   compression follows the HBT process and vcc. At crossed corners that split the two the step can
-  follow the wrong one. `make crossed` was not run on this netlist. The slow-ramp and start-up
-  decks were run at the four crossed corners on the new comparator (one edge each way, and start-up
-  shown at fast_hot_wcs).
+  follow the wrong one. On the netlist of 7fad244 the sparam bench at the four crossed corners
+  (`signoff sim benches/crossed.toml sparam`) gives a gain of 27.6 to 34.9 dB, k of at least 4.53
+  and a step of 0.398 (fast_cold) to 0.619 dB, inside the gain_step row. The slow-ramp deck gives
+  one edge each way at all four crossed corners, and the startup deck at fast_hot_wcs settles in
+  0.67 ns with the slow ramp at 0 ns, so start-up is shown there. The rest of `make crossed` (ready,
+  power, wake, trip) was not rerun on this netlist, and the two-tone bench was not run at any
+  crossed corner.
 - The output stage's top devices reach 1.71 V of peak Vce at P1dB at tt and fast_hot (p1db bench),
   above the kit's open-base rating of 1.6 V, because P1dB rose by about 1 dB and the top base sits
   50 mV below vcc. At the envelope peak of -1 dBm tones they stay near 1.5 V.
-- `make sweeps` stops at slow_hot on this netlist, because the model's static run there logs a
-  singular matrix in a VGA HBT during gmin stepping, which the model's deck runner treats as a
-  failure. The model's curves over tone level are therefore not redrawn for every corner.
+- On the model fitted at tt the 6 dB band of the gain step is now 0.231 to 0.613 dB (`make sweeps`
+  on the netlist of 7fad244), where the gain_step row (0.346 to 0.879 dB) was set from the band of
+  the older chain. The row stays as it is, and the step at tt (0.586 dB) lies inside both.
 - The comparator's new supply flag, which holds cmp low until vdd clears 0.83 to 0.97 V over the
   corners, was not run under mismatch.
 - The loop is ready 48.6 ns after the pd edge at slow_hot, against 50 ns.

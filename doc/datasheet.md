@@ -217,17 +217,17 @@ kalvar_meas.datasheet SPEC_DIR build/model/model_sweeps.csv`.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Quiescent power, both supplies (vcc 20.4 mA, vdd 6.4 mA) | 38.2 mW | tt |
-| Quiescent power, both supplies | 59.3 mW | fast_hot |
-| Power-down current, both supplies, tclk at 50 MHz | 5.49 uA | fast_hot |
-| Wake to gain within 1 dB of final | 6.2 to 13.6 ns | all four |
-| Loop threshold within 0.2 dB of final after the pd edge | 35.6 to 48.5 ns | all four |
+| Quiescent power, both supplies (vcc 22.9 mA, vdd 6.4 mA) | 42.1 mW | tt |
+| Quiescent power, both supplies | 62.0 mW | fast_hot |
+| Power-down current, both supplies, tclk at 50 MHz | 5.55 uA | fast_hot |
+| Wake to gain within 1 dB of final | 6.2 to 13.7 ns | all four |
+| Loop threshold within 0.2 dB of final after the pd edge | 35.6 to 48.6 ns | all four |
 
 Power-down (pd high) turns off every bias current and the sequencer's clock, and leaves leakage
 only, with tclk running or not. After pd falls the gain is back within 1 dB in under 14 ns, but
-the comparator's threshold needs up to 48.5 ns (slow_hot), so the first 50 ns of a burst may see
-the bias frozen at default. The output P1dB with the bias frozen at default is 6.49 dBm at tt,
-against 7.20 dBm with adaptation on (`make compression` at 253583d).
+the comparator's threshold needs up to 48.6 ns (slow_hot), so the first 50 ns of a burst may see
+the bias frozen at default. The output P1dB with the bias frozen at default is 7.34 dBm at tt,
+against 8.15 dBm with adaptation on (`make compression` on the netlist of 7fad244).
 
 ## Curves
 
