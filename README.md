@@ -49,10 +49,10 @@ Magic's finger-by-finger netlist, which `signoff/comp.toml` keeps judging (see t
 ## Results
 
 Every figure below comes from the CI run of commit 7fad244 (`.ci/run` on a clean clone with an
-empty HOME and CI=true, on 8 cores), except where a row names another run. The core is simulated
-from its extracted layout (the detector and comparator through `make pex`), every other block from
-its schematic with estimated wire loads and junction areas, and the sequencer from its RTL in
-Verilator through d_cosim. The model rows come from the Verilog-A model, fitted in the same run
+empty HOME and CI=true, which ended with exit 0 in 38 minutes on 8 cores), except where a row names
+another run. The core is simulated from its extracted layout (the detector and comparator through
+`make pex`), every other block from its schematic with estimated wire loads and junction areas,
+and the sequencer from its RTL in Verilator through d_cosim. The model rows come from the Verilog-A model, fitted in the same run
 from block runs at tt. Rows marked project are the project's own, from the design reviews.
 
 | Row | Bench and figure | Limit | tt | slow_cold | slow_hot | fast_hot |
