@@ -13,13 +13,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from kalvar_meas import MeasurementError
-from kalvar_meas.datasheet import figures
+from kalvar_meas.datasheet import CORNERS, figures
+from kalvar_meas.model.sweeps import load
 from kalvar_meas.post.common import run
 from kalvar_meas.rf import cycle_amplitude, dbm_from_peak
 from kalvar_meas.waves import column, read_table
 
 CARRIER = 28e9
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 
 def run_folder(build, bench):
@@ -122,20 +122,15 @@ def imd3_levels(build, out):
 
     figure, axes = plt.subplots(2, 2, figsize=(7, 5.2), dpi=100, sharex=True, sharey=True)
     for axis, corner in zip(axes.flat, CORNERS):
-        sweep = os.path.join(build, "kalvar.sim.model_corners", "spec", "model_corners", corner, "sweep.csv")
-        if not os.path.isfile(sweep):
-            raise MeasurementError(f"{sweep} is missing: run make sweeps first")
-        rows = [line.strip().split(",") for line in open(sweep).readlines()[1:] if line.strip()]
+        _, curves = load(os.path.join(build, "kalvar.sim.model_corners", "spec", "model_corners", corner))
         points = [os.path.join(build, "kalvar.sim.twotone", "spec", "twotone", corner)]
         if not os.path.isdir(points[0]):
             raise MeasurementError(f"{points[0]} is missing: run the twotone bench at {corner} first")
         if corner == "tt":
             points += [os.path.join(levels, name) for name in sorted(os.listdir(levels))]
         for mode, colour in (("adaptive", "C0"), ("frozen", "C1")):
-            curve = np.array([[float(row[2]), float(row[3])] for row in rows if row[0] == mode])
-            if curve.size == 0:
-                raise MeasurementError(f"{sweep} has no {mode} rows")
-            axis.plot(curve[:, 0], curve[:, 1], colour, label=f"model, {mode}")
+            _, tone, imd3 = curves[mode]
+            axis.plot(tone, imd3, colour, label=f"model, {mode}")
             tones, imd3 = transistor_points(points, mode)
             axis.plot(tones, imd3, colour + ("o" if mode == "adaptive" else "s"), label=f"transistors, {mode}")
         axis.set_title(corner, fontsize=9)

@@ -56,11 +56,22 @@ def load(folder):
     return parameters, curves
 
 
-def improvement_at(folder, osdi, parameters, dbm):
-    """IMD3 improvement of the model with its tones set to dbm, by a short sweep and a search."""
-    curves = envelope.sweep(folder, osdi, parameters, dbm - 3, dbm + 3, 0.5, name="near")
+def imd3_at(folder, osdi, parameters, dbm, modes=tuple(envelope.MODES)):
+    """IMD3 in dBc of each mode with its tones set to dbm, by a short sweep and a search."""
+    curves = envelope.sweep(folder, osdi, parameters, dbm - 3, dbm + 3, 0.5, name="near", modes=modes)
     found = envelope.search(folder, osdi, parameters, curves, dbm)
-    return found["frozen"][1] - found["adaptive"][1]
+    return {mode: found[mode][1] for mode in modes}
+
+
+def improvement_at(folder, osdi, parameters, dbm):
+    """IMD3 improvement of the model with its tones set to dbm."""
+    found = imd3_at(folder, osdi, parameters, dbm)
+    return found["frozen"] - found["adaptive"]
+
+
+def fitted_point(parameters):
+    """Gain step and phase step between the bias states of a fitted chain."""
+    return parameters["gain1_db"] - parameters["gain0_db"], parameters["phase1_deg"] - parameters["phase0_deg"]
 
 
 def scan(base, osdi, parameters, variants, name):
@@ -78,13 +89,6 @@ def scan(base, osdi, parameters, variants, name):
         return list(pool.map(one, range(len(variants))))
 
 
-def imd3_at(folder, osdi, parameters, dbm, modes):
-    """IMD3 in dBc of each mode with its tones set to dbm."""
-    curves = envelope.sweep(folder, osdi, parameters, dbm - 3, dbm + 3, 0.5, name="near", modes=modes)
-    found = envelope.search(folder, osdi, parameters, curves, dbm)
-    return {mode: found[mode][1] for mode in modes}
-
-
 def corner_scan(base, osdi, parameters, corner):
     """Improvement at TARGET_DBM over SCAN_STEPS_DB and SCAN_PHASES_DEG, and at the fitted step and lead.
 
@@ -95,7 +99,7 @@ def corner_scan(base, osdi, parameters, corner):
     os.makedirs(folder, exist_ok=True)
     frozen = imd3_at(folder, osdi, parameters, TARGET_DBM, ("frozen",))["frozen"]
     points = [(step, phase) for phase in SCAN_PHASES_DEG for step in SCAN_STEPS_DB]
-    points.append((parameters["gain1_db"] - parameters["gain0_db"], parameters["phase1_deg"] - parameters["phase0_deg"]))
+    points.append(fitted_point(parameters))
 
     def one(index):
         step, phase = points[index]
@@ -208,8 +212,7 @@ def run_corner_scan(runs, osdi, work, plots, tables):
         count = len(SCAN_STEPS_DB) * len(SCAN_PHASES_DEG) + 1
         progress(f"{corner}: corner scan of {count} points at {TARGET_DBM:g} dBm tones")
         grid, fitted_value = corner_scan(work, osdi, parameters, corner)
-        fitted = (parameters["gain1_db"] - parameters["gain0_db"], parameters["phase1_deg"] - parameters["phase0_deg"],
-                  fitted_value)
+        fitted = (*fitted_point(parameters), fitted_value)
         scans[corner] = (grid, fitted)
         step, phase, value = best_point(SCAN_STEPS_DB, SCAN_PHASES_DEG, grid)
         print(f"scan_{corner}_fitted: step {fitted[0]:.3f} dB, lead {fitted[1]:.2f} deg, improvement {fitted[2]:.2f} dB")
@@ -230,6 +233,7 @@ def run_corner_scan(runs, osdi, work, plots, tables):
 
 
 def main():
+    corners_only = "--corners-only" in sys.argv[1:]
     arguments = [argument for argument in sys.argv[1:] if argument != "--corners-only"]
     if len(arguments) != 3:
         raise MeasurementError("usage: python3 -m kalvar_meas.model.sweeps RUN_DIR PLOT_DIR CSV_DIR [--corners-only]")
@@ -243,7 +247,7 @@ def main():
 
     # gain step and phase step at every corner
     run_corner_scan(runs, osdi, work, plots, tables)
-    if len(arguments) != len(sys.argv) - 1:
+    if corners_only:
         return
 
     # levels at every corner, from the bench's own sweeps
@@ -257,7 +261,7 @@ def main():
 
     # gain step and loop lag at tt
     parameters = runs["tt"][0]
-    fitted_step = parameters["gain1_db"] - parameters["gain0_db"]
+    fitted_step = fitted_point(parameters)[0]
     progress(f"tt: gain step 0 to {STEPS_DB[-1]:g} dB")
     steps = scan(work, osdi, parameters, [{"gain1_db": parameters["gain0_db"] + step} for step in STEPS_DB], "step")
     rows += [("gain_step", "tt", step, "improvement", value) for step, value in zip(STEPS_DB, steps)]
