@@ -946,6 +946,22 @@ comparator's sink pull-down 4 um as well, the bias cell's mirror gate still 0.22
 mirror-gate pull-up is now 16 um (4 um), and the burst bench at slow_hot then draws 85.3 uA
 (57.0 uA from vcc, 28.3 uA from vdd) 7 ns after power-down, with no error.
 
+**P1dB ramp too short after the output stage's corner work.** With P1dB about 1 dB higher, the p1db
+deck's ramp to +24 dB ended 0.03 dB before the 3 dB of overdrive at which its post reads the peak
+Vce, so at tt the run printed op1db and then failed. The ramp now runs on to +26 dB at the same
+0.5 dB/ns (36 ns in all), and the run at tt and fast_hot gave 8.15 and 8.02 dBm with every
+overdrive figure (`signoff sim signoff/kalvar.toml p1db` at 8f28695).
+
+**First CI run of the corner work failed on seqcosim and on the trim fault.** In the CI run of
+8f28695 the seqcosim bench stopped because its forced-tap deck logged a singular matrix at the
+node between the two rppd resistors of the detector's sense feed, which floats at DC while the
+sense follower is forced off. ngspice recovered by gmin stepping, but the deck runner rightly
+counts the warning as a failure. The deck now starts its operating points with gmin stepping
+(noopiter), which gives the same taps (tap 15 at 177.47 mV before and after) with no warning.
+The trim fault patch no longer applied because the VGA's share resistor had changed after the
+patch was last written, so it was written again on the current netlist and layout script, and the
+CI run of 7fad244 caught both of its entries.
+
 ## Sequencer
 
 **Forced taps kick the comparator past the trip tap.** The tapsteps bench at tt (the
