@@ -21,7 +21,7 @@ Xsel0_buffer sel0 seq_sel0 vdd vss sg13g2_buf_1
 Xsel1_buffer sel1 seq_sel1 vdd vss sg13g2_buf_1
 Xsel2_buffer sel2 seq_sel2 vdd vss sg13g2_buf_1
 Xsel3_buffer sel3 seq_sel3 vdd vss sg13g2_buf_1
-Xscan_buffer scan_out seq_scan vdd vss sg13g2_buf_2   ; drives the pad
+Xscan_buffer scan_out seq_scan vdd vss sg13g2_buf_2   ; to an output pad cell's input, 50 fF with its wire
 
 * add wire loads
 Xw_bias_lo bias_lo vss cparasitic c=10f

@@ -44,7 +44,7 @@ Magic's finger-by-finger netlist, which `signoff/comp.toml` keeps judging (see t
 | adapt_en | vdd logic | input | high: the comparator sets the VGA bias; low: bias frozen at default |
 | test_en | vdd logic | input | high: test mode, the sequencer runs; low: sequencer held in reset |
 | tclk | vdd logic | input | test clock, gated inside unless test_en is high and pd low |
-| scan_out | vdd logic | output | pass word of the test mode, shifted out at a fixed count after test_en rises |
+| scan_out | vdd logic | output | pass word of the test mode, shifted out at a fixed count after test_en rises, for an on-chip output pad cell (50 fF in the testmode bench) |
 
 ## Results
 
@@ -121,7 +121,7 @@ Other figures at tt, from the same run unless named:
 
 | Figure | Value | Bench |
 |---|---|---|
-| S21 at 28 GHz, maximum bias / gain step / phase step | 30.26 dB / 0.586 dB / 1.58 degrees (lead) | sparam |
+| S21 at 28 GHz, maximum bias / gain step / phase step (maximum bias set by holding the detector node through 100 ohm, so the phase step includes the detector's changed load on rf_out) | 30.26 dB / 0.586 dB / 1.58 degrees (lead) | sparam |
 | S11 / S22 at 28 GHz, default bias | -24.9 dB / -3.9 dB | sparam |
 | Output P1dB, adaptive / frozen bias (make compression on the netlist of 7fad244) | 8.15 / 7.34 dBm | compression |
 | Peak Vce at P1dB / 3 dB beyond, PA top, fast_hot | 1.71 / 1.96 V (the kit's vce_max is 1.6 V) | p1db |
@@ -129,7 +129,7 @@ Other figures at tt, from the same run unless named:
 | IMD3 frozen / adaptive at slow_cold, slow_hot, fast_hot | -33.1 / -41.8, -31.7 / -37.3, -38.8 / -42.4 dBc | twotone |
 | Loop lag at slow_cold, slow_hot, fast_hot | 1.08, 0.98, 0.49 ns | twotone |
 | IMD3 improvement at -4 / +1 dBm tones, transistors (make imd3-levels on the netlist of 7fad244) | -12.44 / 2.36 dB | twotone_level |
-| Release / hysteresis | -1.14 dBm / 1.14 dB | trip |
+| Release / hysteresis, ramp up at 0.25 dB/ns and down at 0.5 dB/ns, including the comparator's delay | -1.14 dBm / 1.14 dB | trip |
 | Test mode word, tt | 1 1 1000 1 0101 1 1 (trip tap 8, release tap 5, pass) | testmode |
 | Model fit: comparator delay rise / fall, mirror lag rise / fall | 0.404 / 0.370 ns, 0.199 / 0.174 ns | model |
 | Power-down current at fast_hot with tclk at 50 MHz | 5.55 uA | power |

@@ -29,7 +29,7 @@ model, fitted at the same corner from block runs on the transistors.
 | adapt_en | vdd logic | input | high: the comparator sets the first stage's bias; low: bias frozen at default |
 | test_en | vdd logic | input | high: test mode, the sequencer runs; low: sequencer held in reset |
 | tclk | vdd logic | input | test clock up to 50 MHz, gated inside unless test_en is high and pd low |
-| scan_out | vdd logic | output | pass word of the test mode |
+| scan_out | vdd logic | output | pass word of the test mode, for an on-chip output pad cell (run into 50 fF) |
 
 The logic inputs switch at half of vdd. In power-down every other input may take any level, and
 tclk may keep running.
@@ -82,7 +82,10 @@ To run the test:
 4. Count the rising edges of tclk from the first one after test_en rises, which is edge 1. Bit b
    of the word (b = 0 to 12) is driven on scan_out after edge 196 + b and holds until the next
    rising edge, so strobe it at the falling edge that follows. scan_out is low before edge 196 and
-   after edge 209.
+   after edge 209. The test-mode bench loads scan_out with 50 fF, the input of an output pad cell
+   and its wire, and reads the right word with it at all four corners. Feed scan_out to an on-chip
+   output pad cell, not straight to a bare pad. Its driver is an sg13g2_buf_2 and no larger load
+   was run, while the strobe comes only 10 ns after the edge that launches the bit at 50 MHz.
 5. Lower test_en to end the test. It resets the sequencer, which also returns the detector to its
    sense follower.
 
@@ -105,10 +108,15 @@ tap 7's level at some corners.
 ## Performance over corners
 
 The table below comes from the CI run named above. The gain, S-parameters and stability are
-small-signal runs in both bias states; the P1dB and PAE come from a 28 GHz input ramp with
-adaptation on; the trip and release come from a slow 28 GHz ramp up and down through 0 dBm; the
-wake and loop readiness from a pd release with RF present; the power from a 1 us transient without
-RF. The two-tone bench runs at every corner, with the level of each mode's tones set to -1 dBm.
+small-signal runs in both bias states. The maximum-bias state is set by holding the detector node
+50 mV above the trip tap through 100 ohm, which also changes the detector's load on rf_out, so the
+phase step includes that change. The P1dB and PAE come from a 28 GHz input ramp with adaptation
+on. The trip and release come from a 28 GHz ramp that rises through 0 dBm at 0.25 dB/ns and falls
+back at 0.5 dB/ns, each read just before the cmp edge. The release and the hysteresis therefore
+include the comparator's delay at these rates, and are not static thresholds. A slower envelope
+releases at a higher level and sees less hysteresis than the table gives. The wake and loop
+readiness come from a pd release with RF present, and the power from a 1 us transient without RF.
+The two-tone bench runs at every corner, with the level of each mode's tones set to -1 dBm.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -166,14 +174,15 @@ most 1.55 V).
 ## Adaptive bias and IMD3
 
 With adapt_en high the comparator raises the first stage's bias when the output envelope passes
-0 dBm, and lowers it again below -1.1 to -1.6 dBm. The gain step between the states grows on
+0 dBm, and lowers it again when the output falls below -1.1 to -1.6 dBm on the trip bench's
+0.5 dB/ns down ramp. The gain step between the states grows on
 a slow die at low vdd, because an NMOS sink on a divider of bias_hi returns less of the step there,
 and it carries a phase lead from the switched input trim capacitor, which cancels part of the
 output stage's AM-AM and AM-PM near compression.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain step / phase step to maximum bias (dB / deg) | 0.59 / +1.58 | 0.65 / +1.91 | 0.67 / +1.30 | 0.56 / +1.09 | CI run, sparam |
+| Gain step / phase step to maximum bias (dB / deg) | 0.59 / +1.58 | 0.65 / +1.91 | 0.67 / +1.30 | 0.56 / +1.09 | CI run, sparam, detector node held for maximum bias |
 | IMD3 frozen / adaptive, worse sideband, -1 dBm tones (dBc) | -38.9 / -46.0 | -33.1 / -41.8 | -31.7 / -37.3 | -38.8 / -42.4 | CI run, twotone, extracted core |
 | IMD3 improvement, -1 dBm tones (dB) | 7.08 | 8.70 | 5.52 | 3.58 | same |
 | Loop lag, 0 dBm crossing to 90% of the current step (ns) | 0.68 | 1.08 | 0.98 | 0.49 | same |
