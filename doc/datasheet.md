@@ -182,7 +182,7 @@ output stage's AM-AM and AM-PM near compression.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain step / phase step to maximum bias (dB / deg) | 0.59 / +1.58 | 0.65 / +1.91 | 0.67 / +1.30 | 0.56 / +1.09 | CI run, sparam |
+| Gain step / phase step to maximum bias (dB / deg) | 0.59 / +1.58 | 0.65 / +1.91 | 0.67 / +1.29 | 0.56 / +1.09 | CI run, sparam |
 | IMD3 frozen / adaptive, worse sideband, -1 dBm tones (dBc) | -38.9 / -46.0 | -33.1 / -41.8 | -31.7 / -37.3 | -38.8 / -42.4 | CI run, twotone, extracted core |
 | IMD3 improvement, -1 dBm tones (dB) | 7.08 | 8.70 | 5.52 | 3.58 | same |
 | Loop lag, 0 dBm crossing to 90% of the current step (ns) | 0.68 | 1.08 | 0.98 | 0.49 | same |
